@@ -1,0 +1,50 @@
+# ==============================================================================
+# Makefile    Simulation, review runs and sign-off of katydid-quad
+# ==============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CHANNEL := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: sim test pytest signoff stress review table clean
+
+# ------------------------------------------------------------------------------
+# Channel at typical, figures and output plot
+# ------------------------------------------------------------------------------
+
+sim:
+	$(SIGNOFF) sim signoff/channel.toml typical --corner tt
+	$(PYTHON) -m quad.plot build/signoff/channel.sim.typical/spec/typical/tt build/plots/typical_outputs.png
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: pytest signoff stress
+
+# Device voltage of every channel run, held below 1.5 V by the project
+stress:
+	$(PYTHON) -m quad.stress_check
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $(CHANNEL); do \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# Block-level review runs
+# ------------------------------------------------------------------------------
+
+review:
+	$(PYTHON) -m quad.review --all
+
+# Results table of the last sign-off run, into spec/ and README.md
+table:
+	$(PYTHON) -m quad.table
+
+clean:
+	rm -rf build

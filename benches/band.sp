@@ -1,0 +1,46 @@
+katydid-quad band bench
+* ==============================================================================
+* band.sp    Band edges with their bank codes, from power-up
+* ==============================================================================
+
+.include $ROOT/cells/katydid_quad.spice
+.include $ROOT/benches/fixture.spice
+
+.param code=0 edge=0
+.param fin={(5.2-0.15*(code+edge))*1e9}
+.param ramp=1n settle=8n cycles=20
+.param tstop={ramp+settle+cycles*2/fin}
+.csparam fin_cs={fin}
+.csparam tstop_cs={tstop}
+.csparam vdd_cs={vdd}
+.option method=gear reltol=1e-4
+
+* supply from a 1 ns ramp, bias and bank code
+VDD   VDD 0 PWL(0 0 {ramp} {vdd})
+IBIAS VDD IBIAS 100u
+VB1   B1 0 PWL(0 0 {ramp} {vdd*floor(code/2)})
+VB0   B0 0 PWL(0 0 {ramp} {vdd*(code-2*floor(code/2))})
+
+* channel
+XSRC INP INN clock_source fin={fin}
+XDUT INP INN B1 B0 IBIAS P0 P1 P2 P3 VDD 0 katydid_quad
+XL0  P0 VDD 0 serializer_load
+XL1  P1 VDD 0 serializer_load
+XL2  P2 VDD 0 serializer_load
+XL3  P3 VDD 0 serializer_load
+
+* symmetry breaker, stands in for noise in the divider
+IKICK 0 XDUT.IP PULSE(0 20u 1.5n 20p 20p 100p 1)
+
+.control
+set num_threads=1
+listing e > flat.txt
+tran 4p $&tstop_cs 0 2p
+write waves.raw v(p0) v(p1) v(p2) v(p3) v(xdut.tankp) v(xdut.tankn) v(vdd) i(vdd)
+linearize
+write stress.raw
+echo "fin_hz $&fin_cs" > params.txt
+echo "t_stop $&tstop_cs" >> params.txt
+echo "vdd $&vdd_cs" >> params.txt
+.endc
+.end

@@ -1,0 +1,22 @@
+* ==============================================================================
+* fixture.spice    Bench clock source and serializer load
+* ==============================================================================
+
+* PLL clock, 0.6 Vpp differential open circuit behind 100 ohm, 20 ps edges.
+* Past the time stop the source rests at its low level, from a low plateau.
+.subckt clock_source P N fin=4.8e9 stop=1
+VA  A  0 PULSE(-0.15 0.15 0 20p 20p {0.5/fin-20p} {1/fin})
+BP  SP 0 V = time < stop ? V(A) : -0.15
+BN  SN 0 V = -V(SP)
+RP  SP P 50
+RN  SN N 50
+.ends
+
+* serializer input, four gate inputs and 20 fF of wire
+.subckt serializer_load Y VDD VSS
+XG1 NC1 Y VDD VDD VSS sg13g2_nand2_2
+XG2 NC2 Y VDD VDD VSS sg13g2_nand2_2
+XG3 NC3 Y VDD VDD VSS sg13g2_nand2_2
+XG4 NC4 Y VDD VDD VSS sg13g2_nand2_2
+CW  Y VSS 20f
+.ends

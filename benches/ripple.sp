@@ -1,0 +1,47 @@
+katydid-quad ripple bench
+* ==============================================================================
+* ripple.sp    Output edges under 50 mVpp, 50 MHz supply ripple
+* ==============================================================================
+
+.include $ROOT/cells/katydid_quad.spice
+.include $ROOT/benches/fixture.spice
+
+.param fin=4.8e9 code=2 ripple=0
+.param settle=8n cycles=20
+.param tstop={settle+cycles*2/fin}
+.csparam fin_cs={fin}
+.csparam tstop_cs={tstop}
+.csparam vdd_cs={vdd}
+.option method=gear reltol=1e-4
+.save v(p0) v(p1) v(p2) v(p3)
+
+* supply with ripple, bias and bank code
+VDD   VDD 0 DC {vdd} SIN({vdd} {ripple} 50meg)
+IBIAS VDD IBIAS 100u
+VB1   B1 0 {vdd*floor(code/2)}
+VB0   B0 0 {vdd*(code-2*floor(code/2))}
+
+* channel
+XSRC INP INN clock_source fin={fin}
+XDUT INP INN B1 B0 IBIAS P0 P1 P2 P3 VDD 0 katydid_quad
+XL0  P0 VDD 0 serializer_load
+XL1  P1 VDD 0 serializer_load
+XL2  P2 VDD 0 serializer_load
+XL3  P3 VDD 0 serializer_load
+
+* symmetry breaker, stands in for noise in the divider
+IKICK 0 XDUT.IP PULSE(0 20u 0.3n 20p 20p 100p 1)
+
+.control
+set num_threads=1
+tran 4p $&tstop_cs 0 2p
+write clean.raw v(p0) v(p1) v(p2) v(p3)
+alterparam ripple=25m
+reset
+tran 4p $&tstop_cs 0 2p
+write ripple.raw v(p0) v(p1) v(p2) v(p3)
+echo "fin_hz $&fin_cs" > params.txt
+echo "t_stop $&tstop_cs" >> params.txt
+echo "vdd $&vdd_cs" >> params.txt
+.endc
+.end

@@ -1,0 +1,142 @@
+.. ==============================================================================
+.. failures.rst    Design failures met, with cause and fix
+.. ==============================================================================
+
+Design failures
+===============
+
+Each failure below was met in simulation while the first cut of the channel
+was built. Every entry gives the run that showed it, its cause and the fix now
+in the cells.
+
+1. Bias
+-------
+
+1.1 Mirror line left floating
+   The first bias cell tied the reference diode to IBIAS and left NB
+   unconnected, so the cascode and every tail sat near cut-off (cascode gm of
+   0.17 mS in the operating point of the delivery AC run). NB is now taken from
+   the diode through a 5 kohm, 150 fF filter.
+
+1.2 gm driver tail in triode
+   With VGM from a plain divider at 0.78 V the gm tail had 0.10 V across it at
+   tt. VGM now comes from a replica of one steering side with its degeneration
+   and a 0.22 V tail allowance, which gives 0.95 V and 0.20 V of tail Vds at tt.
+
+1.3 Wide single-finger PMOS carried no more than a narrow one
+   The VCG replica's 36 um PMOS source, drawn as one finger, carried 48 uA
+   where 225 uA was meant, and VCG sat at 0.51 V instead of 0.84 V (bias
+   operating point at tt). The kit model does not scale one finger that wide.
+   The device is now drawn with four fingers and carries 221 uA.
+
+2. Delivery and tank
+--------------------
+
+2.1 Tank tuned far off the band
+   The first tank resonated at 7.8 GHz with code 0 because the fixed MIM was
+   sized without the device capacitance. After the cascode and the
+   cross-coupled pair were widened it fell to 4.6 GHz. The fixed MIM was sized
+   again from the delivery AC run after each change (12.6 um square a side).
+
+2.2 Line loss into a high cascode input resistance
+   A 24 um cascode with 0.4 mA bleeds gave about 155 ohm at the far end, and
+   the line cost 4.3 dB of tank swing against a direct connection (scratch
+   transient at tt). The cascode was widened to 96 um and the bleeds raised to
+   0.8 mA a side, which brings the input resistance down towards the line's
+   46 ohm odd-mode impedance.
+
+2.3 Cascode source too low at ss_cold
+   With a 48 um cascode the cascode source sat at 0.34 to 0.40 V at ss_cold,
+   which left the gm tail 0.12 V. The 96 um cascode lifts it by about 50 mV.
+   The tail still runs below its saturation voltage at ss_cold (see the R6
+   row of the design review).
+
+3. Receiver and line
+--------------------
+
+3.1 Thin-strip coupled-line formulas gave 61 ohm odd mode
+   A two-dimensional finite-difference check in scratch gave 45.9 ohm. The
+   parallel-plate capacitance of the facing 3 um sidewalls was added to the
+   odd-mode capacitance, which gives 45.6 ohm.
+
+3.2 Receiver input match of -11 dB
+   A 48 um common-gate device with its output resistance and about 170 fF on
+   each source node limited S11. The device is now 128 um with 70 ohm gate
+   resistors, which make the input look inductive and gain 2 to 4 dB at
+   5.2 GHz.
+
+3.3 Receiver output below 1.0 Vpp with a 350 ohm load
+   The source node and the input compressing at the current trough take about
+   a fifth of the signal, so a 350 ohm load gave 1.0 to 1.16 Vpp. The shunt was
+   raised to 617 ohm, 440 ohm in total with the coil.
+
+3.4 VCG above the supply at ss_cold
+   With a 96 um device and its sources at 0.39 V, VCG reached 1.07 V at
+   ss_cold on a 1.08 V supply. The sources were lowered to about 0.3 V and the
+   device widened to 128 um, which brings VCG to 0.95 V.
+
+3.5 Fixed tank capacitor on a floating node
+   The fixed MIM was first drawn as a series pair between the tank nodes, with
+   its midpoint on no DC path. The operating point of the delivery AC run
+   reported a singular matrix and fell back on gmin and source stepping. Each
+   fixed capacitor now returns to VSS.
+
+3.6 Cross-coupled pair above the device rating
+   The band bench at ff_cold gave a Vds of 1.75 V on the cross-coupled pair
+   (code 0, edge 1, tank at 2.3 Vpp), and 1.53 to 1.56 V at tt. The pair's
+   drain rises to VDD plus half the tank swing while its source follows the
+   other gate down, so its Vds is about the differential amplitude plus Vgs.
+   The tank swing at the fast corner must come down to about 1.9 Vpp. Not
+   fixed in the first cut (make stress, signoff/pending).
+
+4. Divider and pulse slices
+---------------------------
+
+4.1 Pulse slice without gain at the slow corners
+   A slice of one self-biased inverter and one inverter, with L of 0.2 um,
+   gave 21.2% to 24.2% duty cycle at tt and did not switch at ss_hot (its
+   CMOS phase swung 0.54 to 1.05 V, band run at ss_hot, code 3). At 1.08 V
+   in the slow corner both devices of an inverter biased at mid-rail sit near
+   threshold, and the stage gains about 1.3 at 2.4 GHz. The slice now has two
+   self-biased stages, each AC-coupled, then an inverter, all with L of
+   0.13 um, which meets the duty cycle at tt (25.0% to 26.3%). The slow
+   corners still fail (see signoff/pending).
+
+4.2 DC-coupled inverter chain drifted against a rail
+   A chain of one self-biased inverter and three DC-coupled inverters lost its
+   bias at ss_cold: the third stage's output drifted from 0.49..1.10 V to
+   0.22..0.77 V over 12 ns and the outputs stopped. The DC gain of the chain
+   is far above its gain at 2.4 GHz, so small trip-point differences move the
+   later stages. Each gain stage is now AC-coupled and biased at its own trip
+   point.
+
+4.3 Divider free-runs with its clock at rest
+   A regenerative pair of 10 um held a static state at rest but lost division
+   at 0.8 Vpp at ss_hot, and clock pairs weighted towards hold (1.5:1 to 3:1)
+   still free-ran and lost division. The divider keeps equal 16 um pairs and
+   free-runs at rest at ss_hot (3.41 GHz, whose double is 31% above the band,
+   ``review/divider_rest.sp``); it held static at ff_cold in the same run.
+
+4.4 NAND2 PMOS too weak
+   The first NAND2 gave a 41% duty cycle. Its PMOS were resized to
+   2 x 3.5 um a input.
+
+4.5 Divider swing capped at ss_cold
+   The stack of rppd load, data pair, clock pair and tail limits the latch
+   swing near 0.45 V at 1.08 V (0.35 to 0.41 V at ss_cold in
+   ``review/divider_clock.sp``).
+
+5. Benches
+----------
+
+5.1 Measure statements that failed in a loop
+   A failed ngspice ``meas`` keeps its last value, and a window that ended
+   too close to the end of the run corrupted duty-cycle values in a review
+   deck. The review decks now end their windows before the run does and
+   clear their vectors each pass. The channel benches write waveforms and
+   leave every figure to quad/measure.py, which fails on a short window.
+
+5.2 ``linearize`` with a step argument
+   ngspice 45 read ``linearize 4p`` as a vector name and wrote a stress
+   record holding only ``time``. The benches now run ``tran 4p ... 0 2p``
+   and call ``linearize`` with no argument.

@@ -1,0 +1,166 @@
+# ==============================================================================
+# review.py    Block-level review decks at one corner
+# ==============================================================================
+"""Run one review deck at one corner of the specification.
+
+A review deck is a plain ngspice deck whose first include is ``corner.inc``.
+A channel bench from benches/ is run the same way, with that include added
+and ``$ROOT`` resolved, and its figures come from quad.measure.
+That file is written here, in the deck's own run folder, and holds the kit's
+model sections for the corner, its temperature, ``.param vdd`` and the kit's
+standard cells.  The folder also links ``cells`` to the project's cells, so a
+deck includes what it needs as ``cells/NAME.spice``.  The deck prints its
+figures as ``name = number``.
+"""
+
+import argparse
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "channel.limits.toml"
+
+FIGURE = re.compile(r"^[A-Za-z_]\w* = \S+$")
+
+# Crossings outside the locked corners, run once by hand
+CROSSINGS = {
+    "ff_hot_lowv": {"process": "ff", "vdd": 1.08, "temp": 105, "res": "bcs", "cap": "bcs"},
+    "ss_cold_highv": {"process": "ss", "vdd": 1.32, "temp": -20, "res": "wcs", "cap": "wcs"},
+}
+
+
+def kit_root():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SystemExit("review: PDK_ROOT is not set")
+    kit = pathlib.Path(pdk) / "ihp-sg13g2"
+    if not kit.is_dir():
+        raise SystemExit(f"review: no kit at {kit}")
+    return kit
+
+
+def corners():
+    table = tomllib.loads(LIMITS.read_text())
+    found = {c["name"]: c for c in table["corner"]}
+    found.update(CROSSINGS)
+    return found
+
+
+def corner_include(corner, seed=None):
+    kit = kit_root()
+    draw = "_mismatch" if seed is not None else ""
+    models = kit / "libs.tech" / "ngspice" / "models"
+    res = {"typ": "res_typ", "bcs": "res_bcs", "wcs": "res_wcs"}[corner.get("res", "typ")]
+    cap = {"typ": "cap_typ", "bcs": "cap_bcs", "wcs": "cap_wcs"}[corner.get("cap", "typ")]
+    lines = [
+        f".lib {models}/cornerMOSlv.lib mos_{corner['process']}{draw}",
+        f".lib {models}/cornerRES.lib {res}{draw}",
+        f".lib {models}/cornerCAP.lib {cap}{draw}",
+        f".option seed={seed if seed is not None else 1}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+        f".include {kit}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# Review runs behind make review: finding, deck, corners
+REVIEW = [
+    ("R1 R8", "review/delivery_ac.sp", ["tt", "ss_hot", "ff_cold"]),
+    ("R3", "review/receiver_match.sp", ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot_lowv"]),
+    ("R3", "benches/typical.sp", ["ff_hot_lowv"]),
+    ("R4", "review/divider_rest.sp", ["ff_cold", "ss_hot"]),
+    ("R6", "review/tank_headroom.sp", ["ss_cold", "ss_hot"]),
+    ("R7", "review/divider_clock.sp", ["ss_cold", "ff_cold"]),
+    ("R10", "review/divider_buffers.sp", ["tt"]),
+]
+
+
+def prepare(deck, folder, corner, seed):
+    """Copy a deck into its run folder; a channel bench gets the corner and $ROOT."""
+    text = deck.read_text()
+    bench = ".include corner.inc" not in text
+    if bench:
+        title, _, body = text.partition("\n")
+        leaves = "".join(f".include cells/{cell.name}\n" for cell in sorted((ROOT / "cells").glob("*.spice"))
+                         if cell.stem != "katydid_quad")
+        text = f"{title}\n.include corner.inc\n{leaves}{body}".replace("$ROOT", str(ROOT))
+    (folder / "corner.inc").write_text(corner_include(corner, seed))
+    (folder / deck.name).write_text(text)
+    shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "cells").symlink_to(ROOT / "cells")
+    return bench
+
+
+def run(deck, corner_name, out_root, seed=None):
+    table = corners()
+    if corner_name not in table:
+        raise SystemExit(f"review: unknown corner {corner_name}")
+    deck = pathlib.Path(deck).resolve()
+    label = corner_name if seed is None else f"{corner_name}_seed_{seed}"
+    folder = pathlib.Path(out_root) / deck.stem / label
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    bench = prepare(deck, folder, table[corner_name], seed)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                              stdout=log, stderr=subprocess.STDOUT)
+        if bench and done.returncode == 0:
+            done = subprocess.run([sys.executable, "-m", "quad.measure", deck.stem, "--dir", str(folder)],
+                                  cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text()
+    figures = [line.strip() for line in text.splitlines() if FIGURE.match(line.strip())]
+    lowered = text.lower()
+    failed = done.returncode != 0 or "simulation interrupted" in lowered \
+        or "error" in lowered and "no error" not in lowered
+    return folder, figures, failed
+
+
+def run_all(out_root):
+    failures = 0
+    lines = []
+    for finding, deck, names in REVIEW:
+        for corner in names:
+            folder, figures, failed = run(ROOT / deck, corner, out_root)
+            status = "FAILED" if failed or not figures else "ran"
+            failures += status == "FAILED"
+            lines.append(f"{finding:6} {pathlib.Path(deck).stem} {corner}: {status}")
+            lines += [f"         {line}" for line in figures]
+    summary = pathlib.Path(out_root) / "summary.txt"
+    summary.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    print(f"review: {failures} of the runs failed; summary in {summary}")
+    return 1 if failures else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("deck", nargs="?")
+    parser.add_argument("--all", action="store_true", help="every review run, at its corners")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--seed", type=int, help="draw mismatch with this seed")
+    parser.add_argument("--out", default=str(ROOT / "build" / "review"))
+    args = parser.parse_args(argv)
+    if args.all:
+        return run_all(args.out)
+    if not args.deck:
+        parser.error("give a deck or --all")
+    folder, figures, failed = run(args.deck, args.corner, args.out, args.seed)
+    for line in figures:
+        print(f"{pathlib.Path(args.deck).stem} {args.corner}: {line}")
+    if failed or not figures:
+        print(f"review: {args.deck} at {args.corner} failed or printed nothing; see {folder}/run.log",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,93 @@
+katydid-quad delivery AC review
+* ==============================================================================
+* delivery_ac.sp    Line current transfer and tank tuning
+* ==============================================================================
+
+.include corner.inc
+.include cells/gm_driver.spice
+.include cells/line_tm2.spice
+.include cells/tank_core.spice
+.include cells/inductor_ct.spice
+.include cells/divider.spice
+.include cells/bias.spice
+
+.param b1v=1 b0v=0
+
+* supply, bias and bank code
+VDD   VDD 0 {vdd}
+IBIAS VDD IBIAS 100u
+XBI   IBIAS NB VGM VCG VCLK VMID VDD 0 bias
+VB1   B1 0 {b1v*vdd}
+VB0   B0 0 {b0v*vdd}
+
+* receiver output stand-in, 1 V differential small signal
+VIP GIP 0 DC 0.9 AC 0.5
+VIN GIN 0 DC 0.9 AC -0.5
+
+* gm driver, line with current probes at both ends, tank
+XGM  GIP GIN DP DN NB VGM VDD 0 gm_driver
+VNP  DP LAP 0
+VNN  DN LAN 0
+XLN  LAP LAN LBP LBN 0 line_tm2
+VFP  LBP SP 0
+VFN  LBN SN 0
+XTK  SP SN TANKP TANKN B1 B0 NB VMID VDD 0 tank_core
+XLT  TANKP TANKN VDD inductor_ct ldiff=5n
+XDIV TANKP TANKN IP IN QP QN NB VCLK VDD 0 divider
+
+.control
+set num_threads=1
+op
+echo "cascode_source_v = $&v(sp)"
+echo "gm_tail_v = $&v(xgm.tail)"
+echo "cross_tail_v = $&v(xtk.xp)"
+
+* current transfer and termination at f and 3f
+ac lin 3 4.8g 14.4g
+let near = (i(vnp)-i(vnn))/2
+let far = (i(vfp)-i(vfn))/2
+let transfer = mag(far/near)
+let zin = mag((v(sp)-v(sn))/far)/2
+let transfer_f = transfer[0]
+let transfer_3f = transfer[2]
+let zin_f = zin[0]
+let zin_3f = zin[2]
+echo "transfer_f = $&transfer_f"
+echo "transfer_3f = $&transfer_3f"
+echo "cascode_zin_f_ohm = $&zin_f"
+echo "cascode_zin_3f_ohm = $&zin_3f"
+
+* tank center and boosted Q at each code
+foreach code 0 1 2 3
+  if $code = 0
+    alterparam b1v=0
+    alterparam b0v=0
+  end
+  if $code = 1
+    alterparam b1v=0
+    alterparam b0v=1
+  end
+  if $code = 2
+    alterparam b1v=1
+    alterparam b0v=0
+  end
+  if $code = 3
+    alterparam b1v=1
+    alterparam b0v=1
+  end
+  reset
+  ac lin 301 3.5g 6.5g
+  let tank = mag(v(tankp)-v(tankn))
+  meas ac peak max tank
+  meas ac center max_at tank
+  let edge = peak/sqrt(2)
+  meas ac low when tank=edge rise=1
+  meas ac high when tank=edge fall=1
+  let ghz = center/1e9
+  let quality = center/(high-low)
+  echo code{$code}_center_ghz = $&ghz
+  echo code{$code}_q = $&quality
+  unlet peak center low high ghz quality
+end
+.endc
+.end

@@ -1,0 +1,123 @@
+divider_rest: divider with its buffer load, clock stopped at VDD after 12 cycles
+* ==============================================================================
+* divider_rest.sp    Divider state with the clock at rest
+* ==============================================================================
+
+.include corner.inc
+.include cells/divider.spice
+.include cells/pulse_buffer.spice
+
+.param vpp=1.4 fin=4.8e9 tstop=2.5n
+
+* ------------------------------------------------------------------------------
+* Supplies and bias
+* ------------------------------------------------------------------------------
+
+VDD  vdd   0 {vdd}
+VDP  vdp   0 {vdd}
+VDB  vbias 0 {vdd}
+
+* Mirror gate and clock bias as the bias cell makes them
+IB   vbias nb   25u
+XMB  nb    nb   0  0 sg13_lv_nmos w=2u l=0.5u
+IR   vbias vclk 25u
+XMR  vclk  vclk vr 0 sg13_lv_nmos w=1u l=0.2u
+XRR  vr    0    0 rppd w=0.5u l=15u b=0
+
+* ------------------------------------------------------------------------------
+* Clock source, 100 ohm per side, stopped at VDD after 12 cycles
+* ------------------------------------------------------------------------------
+
+BP   sp  0  V = {vdd} + {vpp/4}*sin(2*pi*{fin}*time)*(time < {tstop} ? 1 : 0)
+BN   sn  0  V = {vdd} - {vpp/4}*sin(2*pi*{fin}*time)*(time < {tstop} ? 1 : 0)
+RP   sp  ckp 100
+RN   sn  ckn 100
+
+* ------------------------------------------------------------------------------
+* Divider, its four buffer slices and their serializer load
+* ------------------------------------------------------------------------------
+
+XDIV ckp ckn ip in qp qn nb vclk vdd 0 divider
+
+* The symmetric divider is metastable in simulation, so one latch node gets a
+* small current pulse in place of noise.
+Ikick 0 ip PULSE(0 20u 0.2n 20p 20p 100p 1)
+
+* A second pulse after the stop checks that the rest state recovers
+Ikick2 0 qp PULSE(0 40u 4n 20p 20p 100p 1)
+
+XB0  ip ph1 ph0 p0 vdp 0 pulse_buffer
+XB1  qp ph2 ph1 p1 vdp 0 pulse_buffer
+XB2  in ph3 ph2 p2 vdp 0 pulse_buffer
+XB3  qn ph0 ph3 p3 vdp 0 pulse_buffer
+
+.subckt serializer_load OUT VDD VSS
+Xl1  nc1 OUT VDD VDD VSS sg13g2_nand2_2
+Xl2  nc2 OUT VDD VDD VSS sg13g2_nand2_2
+Xl3  nc3 OUT VDD VDD VSS sg13g2_nand2_2
+Xl4  nc4 OUT VDD VDD VSS sg13g2_nand2_2
+Cw   OUT VSS 20f
+.ends serializer_load
+
+XL0  p0 vdp 0 serializer_load
+XL1  p1 vdp 0 serializer_load
+XL2  p2 vdp 0 serializer_load
+XL3  p3 vdp 0 serializer_load
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(ip) v(in) v(qp) v(qn)
+tran 2p 12n
+
+* ------------------------------------------------------------------------------
+* Rest state from 7 ns to 12 ns
+* ------------------------------------------------------------------------------
+
+let did = v(ip)-v(in)
+let dq = v(qp)-v(qn)
+meas tran ipp pp did from=7n to=12n > meas.log
+meas tran qpp pp dq from=7n to=12n > meas.log
+meas tran iavg avg did from=7n to=12n > meas.log
+meas tran qavg avg dq from=7n to=12n > meas.log
+let ipp_mv = ipp*1000
+let qpp_mv = qpp*1000
+echo "rest_ipp_mv = $&ipp_mv"
+echo "rest_qpp_mv = $&qpp_mv"
+echo "rest_i_v = $&iavg"
+echo "rest_q_v = $&qavg"
+
+* Static when both outputs move less than 5 mV; otherwise count the
+* free-running cycles and compare twice their rate with the band
+let static = 0
+if ipp < 5e-3 & qpp < 5e-3
+  let static = 1
+  echo "rest_static = 1"
+else
+  echo "rest_static = 0"
+  linearize did
+  let first = 3500
+  let last = length(did)-1
+  let si = did[first,last] gt 0
+  let n = length(si)
+  let ni = mean(si[1,n-1]*(1-si[0,n-2]))*(n-1)
+  let ta = -1
+  let tb = -1
+  meas tran ta when did=0 rise=1 from=7n > meas.log
+  meas tran tb when did=0 rise=$&ni from=7n > meas.log
+  let ffree = (ni-1)/(tb-ta)
+  let f2 = 2*ffree/1e9
+  let free_ghz = ffree/1e9
+  echo "free_ghz = $&free_ghz"
+  let below = (4.6-f2)/4.6*100
+  let above = (f2-5.2)/5.2*100
+  let dist = below
+  if above > below
+    let dist = above
+  end
+  echo "band_distance_pct = $&dist"
+end
+.endc
+
+.end
