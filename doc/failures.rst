@@ -115,7 +115,8 @@ in the cells.
    at 0.8 Vpp at ss_hot, and clock pairs weighted towards hold (1.5:1 to 3:1)
    still free-ran and lost division. The divider keeps equal 16 um pairs and
    free-runs at rest at ss_hot (3.41 GHz, whose double is 31% above the band,
-   ``review/divider_rest.sp``); it held static at ff_cold in the same run.
+   ``review/divider_rest.sp``). At ff_cold the same run shows no oscillation,
+   but with its outputs balanced at 0 V differential rather than latched.
 
 4.4 NAND2 PMOS too weak
    The first NAND2 gave a 41% duty cycle. Its PMOS were resized to

@@ -8,8 +8,8 @@ A channel bench from benches/ is run the same way, with that include added
 and ``$ROOT`` resolved, and its figures come from quad.measure.
 That file is written here, in the deck's own run folder, and holds the kit's
 model sections for the corner, its temperature, ``.param vdd`` and the kit's
-standard cells.  The folder also links ``cells`` to the project's cells, so a
-deck includes what it needs as ``cells/NAME.spice``.  The deck prints its
+standard cells.  The folder also links ``cells`` and ``benches`` to the
+project's, so a deck includes what it needs as ``cells/NAME.spice``.  The deck prints its
 figures as ``name = number``.
 """
 
@@ -94,6 +94,7 @@ def prepare(deck, folder, corner, seed):
     (folder / deck.name).write_text(text)
     shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     (folder / "cells").symlink_to(ROOT / "cells")
+    (folder / "benches").symlink_to(ROOT / "benches")
     return bench
 
 

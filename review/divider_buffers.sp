@@ -6,6 +6,7 @@ divider_buffers: divider and four pulse buffers with the serializer load, 1.4 Vp
 .include corner.inc
 .include cells/divider.spice
 .include cells/pulse_buffer.spice
+.include benches/fixture.spice
 
 .param vpp=1.4 fin=4.8e9
 
@@ -49,14 +50,6 @@ XB0  in ph1 ph0 p0 vdp 0 pulse_buffer
 XB1  qn ph2 ph1 p1 vdp 0 pulse_buffer
 XB2  ip ph3 ph2 p2 vdp 0 pulse_buffer
 XB3  qp ph0 ph3 p3 vdp 0 pulse_buffer
-
-.subckt serializer_load OUT VDD VSS
-Xl1  nc1 OUT VDD VDD VSS sg13g2_nand2_2
-Xl2  nc2 OUT VDD VDD VSS sg13g2_nand2_2
-Xl3  nc3 OUT VDD VDD VSS sg13g2_nand2_2
-Xl4  nc4 OUT VDD VDD VSS sg13g2_nand2_2
-Cw   OUT VSS 20f
-.ends serializer_load
 
 XL0  p0 vdl 0 serializer_load
 XL1  p1 vdl 0 serializer_load

@@ -6,6 +6,7 @@ divider_sense: divider with its buffer load, 0.4 and 0.8 Vpp clock from 4.0 to 6
 .include corner.inc
 .include cells/divider.spice
 .include cells/pulse_buffer.spice
+.include benches/fixture.spice
 
 .param vpp=0.4 fin=4.8e9
 
@@ -43,18 +44,11 @@ XDIV ckp ckn ip in qp qn nb vclk vdd 0 divider
 * small current pulse in place of noise.
 Ikick 0 ip PULSE(0 20u 0.2n 20p 20p 100p 1)
 
-XB0  ip ph1 ph0 p0 vdp 0 pulse_buffer
-XB1  qp ph2 ph1 p1 vdp 0 pulse_buffer
-XB2  in ph3 ph2 p2 vdp 0 pulse_buffer
-XB3  qn ph0 ph3 p3 vdp 0 pulse_buffer
-
-.subckt serializer_load OUT VDD VSS
-Xl1  nc1 OUT VDD VDD VSS sg13g2_nand2_2
-Xl2  nc2 OUT VDD VDD VSS sg13g2_nand2_2
-Xl3  nc3 OUT VDD VDD VSS sg13g2_nand2_2
-Xl4  nc4 OUT VDD VDD VSS sg13g2_nand2_2
-Cw   OUT VSS 20f
-.ends serializer_load
+* A slice inverts, so each takes the complement of its phase, as in the top cell
+XB0  in ph1 ph0 p0 vdp 0 pulse_buffer
+XB1  qn ph2 ph1 p1 vdp 0 pulse_buffer
+XB2  ip ph3 ph2 p2 vdp 0 pulse_buffer
+XB3  qp ph0 ph3 p3 vdp 0 pulse_buffer
 
 XL0  p0 vdp 0 serializer_load
 XL1  p1 vdp 0 serializer_load
