@@ -16,9 +16,27 @@ katydid-quad is the quadrature lane clock of a multi-lane serial-link chip on IH
 ## Results
 
 <!-- results: written by make table -->
+The table below is the last `signoff run signoff/channel.toml`, on the schematic netlists, as copied to spec/table.md.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| 1 when P0, P1, P2, P3 rise in that order in each of 20 output cycles | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| lowest duty cycle of the four outputs, at half supply, over 20 output cycles | at least 23 | 24.96 | % | tt | 24.96 | 24.96 | met on the schematic |
+| highest duty cycle of the four outputs, at half supply, over 20 output cycles | at most 27 | 26.216 | % | tt | 26.216 | 26.216 | met on the schematic |
+| mean supply power over 20 output cycles, bias reference included | at most 20 | 15.627 | mW | tt | 15.627 | 15.627 | met on the schematic |
+| 1 when every output runs at fin/2, in order, one pulse a cycle, over 20 output cycles after power-up | at least 1 | 0 |  | ss_cold code=0 edge=0 | 0 | 1 | missed on the schematic |
+| differential peak-to-peak swing at the divider clock input | at least 0.8 | 0.90941 | V | ss_hot code=3 edge=0 | 0.90941 | 2.2965 | met on the schematic |
+| third harmonic of the differential divider input against its fundamental | at most -35 | -34.263 | dBc | ff_cold code=0 edge=1 | -70.853 | -34.263 | missed on the schematic |
+| differential peak-to-peak on the tank from 10 ns to 12 ns after the kick | at most 20 | 0.0011316 | mV | ff_cold code=1 | 0.00088733 | 0.0011316 | met on the schematic |
+| the boosted tank decays at every corner and bank code | at most 20 | 11.998 | mV | ss_cold code=0 | 0.00088733 | 11.998 | met on the schematic |
+| mismatch_division | at least 1 | 0 |  | ss_cold sample 1 | 0 | 0 | missed on the schematic |
+| largest departure of an output's rising edge from its ideal 90-degree place | at most 4 | 180 | deg | ss_cold sample 1 | 180 | 180 | missed on the schematic |
+| model divider-input amplitude against the transistors', 4.8 GHz | at most 10 |  | % |  |  |  | not measured |
+| additive jitter, 10 kHz to 10 MHz, an estimate from .noise | at most 50 |  | fs |  |  |  | not measured (stretch) |
+| output edge displacement under 50 mVpp, 50 MHz supply ripple | at most 3 | 13.46 | ps | tt | 13.46 | 13.46 | missed on the schematic (stretch) |
 <!-- end of results -->
 
-The rows at typical (phase order, duty cycle and power) are met. The division rows fail at the slow corners, where the pulse slices do not switch, so the mismatch rows fail too. signoff/pending lists every open row with its figure and reason, and every part of the specification not yet built (the model, the drawn core, the planted faults and the datasheet). The design failures met so far are in doc/failures.rst and the review findings in doc/design_review.rst.
+The rows at typical (phase order, duty cycle and power) are met. The division rows fail at the slow corners, where the pulse slices do not switch, so the mismatch rows fail too. The third harmonic misses by 0.7 dB at the fast corner, and the project's own device-voltage check (`make stress`) finds 1.75 V across the cross-coupled pair there, above the 1.5 V rating. signoff/pending lists every open row with its figure and reason, and every part of the specification not yet built (the model, the drawn core, the planted faults and the datasheet). The design failures met so far are in doc/failures.rst and the review findings in doc/design_review.rst.
 
 ## Use
 
@@ -27,7 +45,7 @@ A fresh machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 and the `
 | Command | What it does |
 |---|---|
 | `make sim` | runs the channel at typical (tt, 1.2 V, 27 C, 4.8 GHz, code 2), prints its figures and writes build/plots/typical_outputs.png |
-| `make test` | runs pytest and `signoff run` on each configuration in signoff/ |
+| `make test` | runs pytest, `signoff run` on each configuration in signoff/ and the device-voltage check |
 | `make review` | runs the block-level review decks at their corners and writes build/review/summary.txt |
 | `make table` | copies the last sign-off run's table into spec/ and this README |
 
