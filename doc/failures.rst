@@ -141,3 +141,11 @@ in the cells.
    ngspice 45 read ``linearize 4p`` as a vector name and wrote a stress
    record holding only ``time``. The benches now run ``tran 4p ... 0 2p``
    and call ``linearize`` with no argument.
+
+5.3 Mismatch bench with nothing that varies
+   With no seed dividing at ss_cold, every one of the 40 samples printed
+   divides = 0 and qerr_deg = 180, and the sign-off refused the rows as showing
+   no sign that mismatch acts. The bench now also prints latch_offset_mv, the
+   mean differential output of the master latch, which moved by 3.9 mV sigma
+   over three seeds (``signoff sim signoff/channel.toml mismatch --corner
+   ss_cold --samples 3``).
