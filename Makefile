@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CHANNEL := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test pytest signoff stress review table clean
+.PHONY: sim test pytest signoff runs review table clean
 
 # ------------------------------------------------------------------------------
 # Channel at typical, figures and output plot
@@ -21,11 +21,11 @@ sim:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: pytest signoff stress
+test: pytest signoff runs
 
-# Device voltage of every channel run, held below 1.5 V by the project
-stress:
-	$(PYTHON) -m quad.stress_check
+# Device voltage and settling of every sign-off run, held by the project
+runs:
+	$(PYTHON) -m quad.run_check
 
 pytest:
 	$(PYTHON) -m pytest -q tests

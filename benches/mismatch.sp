@@ -13,7 +13,7 @@ katydid-quad mismatch bench
 .csparam tstop_cs={tstop}
 .csparam vdd_cs={vdd}
 .option method=gear reltol=1e-4
-.save v(p0) v(p1) v(p2) v(p3) v(xdut.ip) v(xdut.in)
+.save v(p0) v(p1) v(p2) v(p3) v(xdut.ip) v(xdut.in) v(xdut.tankp) v(xdut.tankn)
 
 * supply, bias and bank code
 VDD   VDD 0 {vdd}
@@ -35,7 +35,7 @@ IKICK 0 XDUT.IP PULSE(0 20u 0.3n 20p 20p 100p 1)
 .control
 set num_threads=1
 tran 4p $&tstop_cs 0 2p
-write waves.raw v(p0) v(p1) v(p2) v(p3) v(xdut.ip) v(xdut.in)
+write waves.raw v(p0) v(p1) v(p2) v(p3) v(xdut.ip) v(xdut.in) v(xdut.tankp) v(xdut.tankn)
 echo "fin_hz $&fin_cs" > params.txt
 echo "t_stop $&tstop_cs" >> params.txt
 echo "vdd $&vdd_cs" >> params.txt

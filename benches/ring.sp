@@ -8,10 +8,13 @@ katydid-quad ring bench
 
 .param code=0
 .param fin={(5.125-0.15*code)*1e9}
-.param stop={29.75/fin} kick=12n
+.param settle=8n cycles=20
+.param run={ceil(settle*fin+2*cycles)/fin}
+.param stop={run+0.75/fin} kick={stop+6n}
 .param tstop={kick+12n}
 .csparam fin_cs={fin}
 .csparam tstop_cs={tstop}
+.csparam run_cs={run}
 .csparam kick_cs={kick}
 .csparam vdd_cs={vdd}
 .option method=gear reltol=1e-4
@@ -33,6 +36,11 @@ XL3  P3 VDD 0 serializer_load
 * symmetry breaker, stands in for noise in the divider
 IKICK 0 XDUT.IP PULSE(0 20u 0.3n 20p 20p 100p 1)
 
+* A schematic divider can rest exactly balanced, which is metastable. The
+* static 5 uA into one latch output (about 3 mV across its load) stands in for
+* mismatch, so a balanced rest cannot pass the row.
+IOFF  0 XDUT.IP 5u
+
 * 100 mV differential kick, 20 fC into each tank node
 IKP 0 XDUT.TANKP PULSE(0 1m {kick} 5p 5p 15p 1)
 IKN XDUT.TANKN 0 PULSE(0 1m {kick} 5p 5p 15p 1)
@@ -46,6 +54,7 @@ linearize
 write stress.raw
 echo "fin_hz $&fin_cs" > params.txt
 echo "t_stop $&tstop_cs" >> params.txt
+echo "t_run $&run_cs" >> params.txt
 echo "t_kick $&kick_cs" >> params.txt
 echo "vdd $&vdd_cs" >> params.txt
 .endc

@@ -13,7 +13,7 @@ katydid-quad ripple bench
 .csparam tstop_cs={tstop}
 .csparam vdd_cs={vdd}
 .option method=gear reltol=1e-4
-.save v(p0) v(p1) v(p2) v(p3)
+.save v(p0) v(p1) v(p2) v(p3) v(xdut.tankp) v(xdut.tankn)
 
 * supply with ripple, bias and bank code
 VDD   VDD 0 DC {vdd} SIN({vdd} {ripple} 50meg)
@@ -35,7 +35,7 @@ IKICK 0 XDUT.IP PULSE(0 20u 0.3n 20p 20p 100p 1)
 .control
 set num_threads=1
 tran 4p $&tstop_cs 0 2p
-write clean.raw v(p0) v(p1) v(p2) v(p3)
+write clean.raw v(p0) v(p1) v(p2) v(p3) v(xdut.tankp) v(xdut.tankn)
 alterparam ripple=25m
 reset
 tran 4p $&tstop_cs 0 2p

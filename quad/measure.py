@@ -13,10 +13,12 @@ import numpy as np
 
 OUTPUTS      = ("v(p0)", "v(p1)", "v(p2)", "v(p3)")
 TANK         = ("v(xdut.tankp)", "v(xdut.tankn)")
+CORE_TANK    = ("v(tankp)", "v(tankn)")
 LATCH        = ("v(xdut.ip)", "v(xdut.in)")
 SUPPLY       = ("v(vdd)", "i(vdd)")
 OUT_CYCLES   = 20
 IN_CYCLES    = 16
+SETTLE_PARTS = 4
 PERIOD_SLACK = 0.05
 RING_START   = 10e-9
 RING_STOP    = 12e-9
@@ -228,8 +230,23 @@ def output_edges(waves, params):
     return rises, falls, start, stop, period
 
 
-def divider_input(waves):
-    return waves.vector(TANK[0]) - waves.vector(TANK[1])
+def divider_input(waves, nodes=TANK):
+    return waves.vector(nodes[0]) - waves.vector(nodes[1])
+
+
+def settle_pct(t, v, start, stop, parts=SETTLE_PARTS):
+    """Change of peak-to-peak amplitude from the first to the last part of a window, in %.
+
+    Signed: positive while the amplitude is still growing, negative while it decays.
+    """
+    if not stop > start:
+        raise MeasureError(f"settling window {start:.4e} s to {stop:.4e} s is empty")
+    span = (stop - start) / parts
+    first = peak_to_peak(t, v, start, start + span)
+    last = peak_to_peak(t, v, stop - span, stop)
+    if last <= 0:
+        raise MeasureError("the divider input is flat at the end of the window")
+    return 100 * (last - first) / last
 
 
 # ------------------------------------------------------------------------------
@@ -421,12 +438,14 @@ def typical(folder, notes):
     waves = read_raw(folder / "waves.raw")
     rises, falls, start, stop, _ = output_edges(waves, params)
     duties = duty_cycles(rises, falls, start, stop)
+    tank = divider_input(waves)
     return [
         ("in_order", in_order(rises, start, stop)),
         ("duty_min_pct", min(duties)),
         ("duty_max_pct", max(duties)),
         ("power_mw", power_mw(waves, start, stop)),
-        ("input_vpp", peak_to_peak(waves.time, divider_input(waves), *input_window(params))),
+        ("input_vpp", peak_to_peak(waves.time, tank, *input_window(params))),
+        ("settle_pct", settle_pct(waves.time, tank, start, stop)),
         ("stress_v", stress_figure(folder, notes)),
     ]
 
@@ -440,6 +459,7 @@ def band(folder, notes):
         ("divides", divides(rises, start, stop, period)),
         ("input_vpp", peak_to_peak(waves.time, tank, *input_window(params))),
         ("hd3_dbc", hd3_dbc(waves.time, tank, need(params, "fin_hz"), stop=stop)),
+        ("settle_pct", settle_pct(waves.time, tank, start, stop)),
         ("stress_v", stress_figure(folder, notes)),
     ]
 
@@ -447,8 +467,14 @@ def band(folder, notes):
 def ring(folder, notes):
     params = read_params(folder / "params.txt")
     waves = read_raw(folder / "waves.raw")
+    tank = divider_input(waves)
+
+    # settling is judged on the running input, over the output window that ends at its stop
+    stop = need(params, "t_run")
+    start = stop - OUT_CYCLES * 2 / need(params, "fin_hz")
     return [
-        ("ring_mvpp", ring_mvpp(waves.time, divider_input(waves), need(params, "t_kick"))),
+        ("ring_mvpp", ring_mvpp(waves.time, tank, need(params, "t_kick"))),
+        ("settle_pct", settle_pct(waves.time, tank, start, stop)),
         ("stress_v", stress_figure(folder, notes)),
     ]
 
@@ -462,7 +488,9 @@ def mismatch(folder, notes):
     # 180 degrees marks a seed that does not divide, so its row fails visibly
     error = qerr_deg(rises, start, stop, period) if ok else 180.0
     offset = latch_offset_mv(waves, start, stop)
-    return [("divides", ok), ("qerr_deg", error), ("latch_offset_mv", offset)]
+    settling = settle_pct(waves.time, divider_input(waves), start, stop)
+    return [("divides", ok), ("qerr_deg", error), ("latch_offset_mv", offset),
+            ("settle_pct", settling)]
 
 
 def latch_offset_mv(waves, start, stop):
@@ -476,7 +504,27 @@ def supply_ripple(folder, notes):
     params = read_params(folder / "params.txt")
     clean = read_raw(folder / "clean.raw")
     ripple = read_raw(folder / "ripple.raw")
-    return [("edge_shift_ps", edge_shift_ps(clean, ripple, params))]
+    start, stop, _ = output_window(params)
+    settling = settle_pct(clean.time, divider_input(clean), start, stop)
+    return [("edge_shift_ps", edge_shift_ps(clean, ripple, params)), ("settle_pct", settling)]
+
+
+def delivery(folder, notes):
+    params = read_params(folder / "params.txt")
+    waves = read_raw(folder / "waves.raw")
+    tank = divider_input(waves, CORE_TANK)
+    start, stop, _ = output_window(params)
+    return [
+        ("input_vpp", peak_to_peak(waves.time, tank, *input_window(params))),
+        ("settle_pct", settle_pct(waves.time, tank, start, stop)),
+    ]
+
+
+def tank_ring(folder, notes):
+    params = read_params(folder / "params.txt")
+    waves = read_raw(folder / "waves.raw")
+    return [("ring_mvpp", ring_mvpp(waves.time, divider_input(waves, CORE_TANK),
+                                    need(params, "t_kick")))]
 
 
 BENCHES = {
@@ -485,6 +533,8 @@ BENCHES = {
     "ring":     ring,
     "mismatch": mismatch,
     "ripple":   supply_ripple,
+    "delivery": delivery,
+    "tank":     tank_ring,
 }
 
 

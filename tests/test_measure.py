@@ -523,7 +523,7 @@ def test_cli_typical(tmp_path, duties):
     result = run_cli("typical", channel_folder(tmp_path, duties))
     figures = printed(result)
     assert list(figures) == ["in_order", "duty_min_pct", "duty_max_pct", "power_mw", "input_vpp",
-                             "stress_v"]
+                             "settle_pct", "stress_v"]
     assert figures["in_order"] == 1
     assert figures["duty_min_pct"] == pytest.approx(23, abs=1e-3)
     assert figures["duty_max_pct"] == pytest.approx(27, abs=1e-3)
@@ -537,23 +537,37 @@ def test_cli_typical(tmp_path, duties):
 
 def test_cli_band(tmp_path):
     figures = printed(run_cli("band", channel_folder(tmp_path)))
-    assert list(figures) == ["divides", "input_vpp", "hd3_dbc", "stress_v"]
+    assert list(figures) == ["divides", "input_vpp", "hd3_dbc", "settle_pct", "stress_v"]
     assert figures["divides"] == 1
     assert figures["hd3_dbc"] == pytest.approx(-40.0, abs=0.02)
+    assert abs(figures["settle_pct"]) < 0.05
+
+
+def ring_case(t, t_run, t_kick):
+    """Tank running at 1.0 Vpp until t_run, then 50 mVpp, then 8 mVpp from 9.5 ns after the kick."""
+    amplitude = np.where(t < t_run, 0.5, np.where(t < t_kick + 9.5e-9, 0.025, 0.004))
+    return amplitude * np.sin(2 * math.pi * FIN * t)
 
 
 def test_cli_ring(tmp_path):
-    t = time_grid(13e-9)
-    ring = np.where(t < 10e-9, 0.05, 0.004) * np.sin(2 * math.pi * FIN * t)
+    t = time_grid(23e-9)
+    ring = ring_case(t, 9.5e-9, 10.5e-9)
     write_raw(tmp_path / "waves.raw", {"time": t, "v(xdut.tankp)": 1.2 + ring / 2,
                                        "v(xdut.tankn)": 1.2 - ring / 2})
     stress_files(tmp_path, t)
-    write_params(tmp_path, fin_hz=FIN, vdd=VDD, t_stop=13e-9, t_kick=0.8e-9)
+    write_params(tmp_path, fin_hz=FIN, vdd=VDD, t_stop=23e-9, t_run=9.5e-9, t_kick=10.5e-9)
     figures = printed(run_cli("ring", tmp_path))
-    assert list(figures) == ["ring_mvpp", "stress_v"]
+    assert list(figures) == ["ring_mvpp", "settle_pct", "stress_v"]
     assert figures["ring_mvpp"] == pytest.approx(8.0, abs=0.01)
+    assert abs(figures["settle_pct"]) < 0.05
 
-    write_params(tmp_path, fin_hz=FIN, vdd=VDD, t_stop=13e-9, t_kick=1.5e-9)
+    # a settling window that reaches past the stop sees the amplitude fall
+    write_params(tmp_path, fin_hz=FIN, vdd=VDD, t_stop=23e-9, t_run=11.6e-9, t_kick=10.5e-9)
+    assert printed(run_cli("ring", tmp_path))["settle_pct"] < -100
+
+    write_params(tmp_path, fin_hz=FIN, vdd=VDD, t_stop=23e-9, t_run=9.5e-9, t_kick=13.5e-9)
+    assert run_cli("ring", tmp_path).returncode != 0
+    write_params(tmp_path, fin_hz=FIN, vdd=VDD, t_stop=23e-9, t_kick=10.5e-9)
     assert run_cli("ring", tmp_path).returncode != 0
 
 
@@ -561,7 +575,8 @@ def test_cli_mismatch(tmp_path):
     folder = channel_folder(tmp_path, shifts=(0, degrees(2), degrees(-3.5), 0))
     figures = printed(run_cli("mismatch", folder))
     assert figures == {"divides": 1, "qerr_deg": pytest.approx(3.5, abs=1e-3),
-                       "latch_offset_mv": pytest.approx(3.0, abs=0.05)}
+                       "latch_offset_mv": pytest.approx(3.0, abs=0.05),
+                       "settle_pct": pytest.approx(0, abs=0.05)}
 
     folder = channel_folder(tmp_path, **{"v(p3)": lambda t: np.zeros_like(t)})
     figures = printed(run_cli("mismatch", folder))
@@ -586,11 +601,12 @@ def test_latch_offset_needs_both_outputs():
 
 def test_cli_ripple(tmp_path):
     t = time_grid()
-    write_raw(tmp_path / "clean.raw", {"time": t, **four_phases(t)})
+    write_raw(tmp_path / "clean.raw", {"time": t, **four_phases(t), **tank(t)})
     write_raw(tmp_path / "ripple.raw", {"time": t, **four_phases(t, shifts=(0, 0, 1.5 * PS, 0))})
     write_params(tmp_path, fin_hz=FIN, vdd=VDD, t_stop=T_STOP)
     figures = printed(run_cli("ripple", None, "--dir", str(tmp_path)))
     assert figures["edge_shift_ps"] == pytest.approx(1.5, abs=1e-4)
+    assert abs(figures["settle_pct"]) < 0.05
 
 
 def nan_at_one_sample(t):
@@ -623,6 +639,84 @@ def test_cli_fails_on_bad_input(tmp_path, damage):
     assert result.returncode != 0
     assert result.stdout == ""
     assert result.stderr.startswith("measure typical:")
+
+
+# ------------------------------------------------------------------------------
+# Settling of the divider input
+# ------------------------------------------------------------------------------
+
+def stepped_tank(t, first, last, start, stop):
+    """Differential sine at 'first' Vpp up to the last quarter of the window, 'last' Vpp in it."""
+    amplitude = np.where(t < stop - (stop - start) / 4, first / 2, last / 2)
+    return amplitude * np.sin(2 * math.pi * FIN * t)
+
+
+@pytest.mark.parametrize("first, last, expected", [(1.0, 1.02, 1.9608), (1.02, 1.0, -2.0),
+                                                   (1.5, 1.5, 0.0)])
+def test_settle_pct_sign_and_size(first, last, expected):
+    t = time_grid()
+    start, stop = T_STOP - 20 * T_OUT, T_STOP
+    v = stepped_tank(t, first, last, start, stop)
+    assert measure.settle_pct(t, v, start, stop) == pytest.approx(expected, abs=0.01)
+
+
+def test_settle_pct_compares_quarters_of_the_window():
+    t = time_grid()
+    start, stop = T_STOP - 20 * T_OUT, T_STOP
+
+    # a step before the window is not seen, one in the middle half is not either
+    v = np.where(t < start, 0.5, 0.55) * np.sin(2 * math.pi * FIN * t)
+    assert measure.settle_pct(t, v, start, stop) == pytest.approx(0, abs=0.01)
+    middle = np.where((t > start + 7 * T_OUT) & (t < start + 13 * T_OUT), 0.8, 0.5)
+    v = middle * np.sin(2 * math.pi * FIN * t)
+    assert measure.settle_pct(t, v, start, stop) == pytest.approx(0, abs=0.01)
+
+
+def test_settle_pct_fails_on_a_flat_or_empty_window():
+    t = time_grid()
+    with pytest.raises(MeasureError):
+        measure.settle_pct(t, np.full_like(t, 1.2), T_STOP - 20 * T_OUT, T_STOP)
+    with pytest.raises(MeasureError):
+        measure.settle_pct(t, np.sin(2 * math.pi * FIN * t), T_STOP, T_STOP - T_OUT)
+    with pytest.raises(MeasureError):
+        measure.settle_pct(t, np.sin(2 * math.pi * FIN * t), T_STOP - 20 * T_OUT, T_STOP + T_OUT)
+
+
+# ------------------------------------------------------------------------------
+# Drawn core benches
+# ------------------------------------------------------------------------------
+
+def core_folder(folder, first=1.2, last=1.2):
+    t = time_grid()
+    start = T_STOP - 20 * T_OUT
+    v = stepped_tank(t, first, last, start, T_STOP)
+    write_raw(folder / "waves.raw", {"time": t, "v(tankp)": 1.2 + v / 2, "v(tankn)": 1.2 - v / 2})
+    write_params(folder, fin_hz=FIN, vdd=VDD, t_stop=T_STOP)
+    return folder
+
+
+def test_cli_delivery(tmp_path):
+    figures = printed(run_cli("delivery", core_folder(tmp_path, 1.2, 1.25)))
+    assert list(figures) == ["input_vpp", "settle_pct"]
+    assert figures["input_vpp"] == pytest.approx(1.25, abs=1e-3)
+    assert figures["settle_pct"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_cli_delivery_needs_the_top_level_tank(tmp_path):
+    channel_folder(tmp_path)
+    assert run_cli("delivery", tmp_path).returncode != 0
+
+
+def test_cli_tank(tmp_path):
+    t = time_grid(23e-9)
+    ring = ring_case(t, 0, 0.5e-9)
+    write_raw(tmp_path / "waves.raw", {"time": t, "v(tankp)": 1.2 + ring / 2,
+                                       "v(tankn)": 1.2 - ring / 2})
+    write_params(tmp_path, vdd=VDD, t_kick=0.5e-9)
+    figures = printed(run_cli("tank", tmp_path))
+    assert figures == {"ring_mvpp": pytest.approx(8.0, abs=0.01)}
+    (tmp_path / "params.txt").write_text("vdd 1.2\n")
+    assert run_cli("tank", tmp_path).returncode != 0
 
 
 def test_cli_needs_a_folder():

@@ -36,7 +36,7 @@ The table below is the last `signoff run signoff/channel.toml`, on the schematic
 | output edge displacement under 50 mVpp, 50 MHz supply ripple | at most 3 | 13.46 | ps | tt | 13.46 | 13.46 | missed on the schematic (stretch) |
 <!-- end of results -->
 
-The rows at typical (phase order, duty cycle and power) are met. The division rows fail at the slow corners, where the pulse slices do not switch, so the mismatch rows fail too. The third harmonic misses by 0.7 dB at the fast corner, and the project's own device-voltage check (`make stress`) finds 1.75 V across the cross-coupled pair there, above the 1.5 V rating. signoff/pending lists every open row with its figure and reason, and every part of the specification not yet built (the model, the drawn core, the planted faults and the datasheet). The design failures met so far are in doc/failures.rst and the review findings in doc/design_review.rst.
+The rows at typical (phase order, duty cycle and power) are met. The division rows fail at the slow corners, where the pulse slices do not switch, so the mismatch rows fail too. The third harmonic misses by 0.7 dB at the fast corner, and the project's own device-voltage check (`make runs`) finds 1.75 V across the cross-coupled pair there, above the 1.5 V rating. signoff/pending lists every open row with its figure and reason, and every part of the specification not yet built (the model, the drawn core, the planted faults and the datasheet). The design failures met so far are in doc/failures.rst and the review findings in doc/design_review.rst.
 
 ## Use
 
@@ -45,7 +45,8 @@ A fresh machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 and the `
 | Command | What it does |
 |---|---|
 | `make sim` | runs the channel at typical (tt, 1.2 V, 27 C, 4.8 GHz, code 2), prints its figures and writes build/plots/typical_outputs.png |
-| `make test` | runs pytest, `signoff run` on each configuration in signoff/ and the device-voltage check |
+| `make test` | runs pytest, `signoff run` on each configuration in signoff/ and `make runs` |
+| `make runs` | holds every sign-off run's device voltage (stress_v) below 1.5 V and its settling (settle_pct) within 1% |
 | `make review` | runs the block-level review decks at their corners and writes build/review/summary.txt |
 | `make table` | copies the last sign-off run's table into spec/ and this README |
 
