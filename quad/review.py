@@ -29,8 +29,10 @@ FIGURE = re.compile(r"^[A-Za-z_]\w* = \S+$")
 
 # Crossings outside the locked corners, run once by hand
 CROSSINGS = {
-    "ff_hot_lowv": {"process": "ff", "vdd": 1.08, "temp": 105, "res": "bcs", "cap": "bcs"},
+    "ff_hot_lowv":   {"process": "ff", "vdd": 1.08, "temp": 105, "res": "bcs", "cap": "bcs"},
     "ss_cold_highv": {"process": "ss", "vdd": 1.32, "temp": -20, "res": "wcs", "cap": "wcs"},
+    "ss_bcs":        {"process": "ss", "vdd": 1.08, "temp": -20, "res": "bcs", "cap": "bcs"},
+    "ff_wcs":        {"process": "ff", "vdd": 1.32, "temp": -20, "res": "wcs", "cap": "wcs"},
 }
 
 
