@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CHANNEL := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test pytest signoff runs review table clean
+.PHONY: sim curves test pytest signoff runs review table clean
 
 # ------------------------------------------------------------------------------
 # Channel at typical, figures and output plot
@@ -16,6 +16,10 @@ CHANNEL := $(filter-out %.limits.toml,$(CONFIGS))
 sim:
 	$(SIGNOFF) sim signoff/channel.toml typical --corner tt
 	$(PYTHON) -m quad.plot build/signoff/channel.sim.typical/spec/typical/tt build/plots/typical_outputs.png
+
+# Divider input against frequency for each code at tt, ss_hot and ff_cold, for the datasheet
+curves:
+	$(PYTHON) -m quad.curves --jobs 4
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
