@@ -1,39 +1,54 @@
 * ==============================================================================
-* bias.spice    Reference mirror and replica biases
+* bias.spice    Near-end reference, mirrors and replica biases
 * ==============================================================================
 
-.subckt bias IBIAS NB VGM VCG VCLK VMID VDD VSS
+.subckt bias IBIAS NB VGM VCG IFAR VDD VSS
 
-* reference diode, 100 uA
-XMR  IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=0.5u m=4   ; four units
-XRF  IBIAS NB VSS rppd w=1u l=20u b=0                    ; 5 kohm and 150 fF filter the mirror line
-XCN  NB VSS cap_cmim w=10u l=10u
+* ------------------------------------------------------------------------------
+* Reference
+* ------------------------------------------------------------------------------
 
-* PMOS mirror for the replicas
-XMPS PD NB VSS VSS sg13_lv_nmos w=2u l=0.5u m=2          ; 50 uA
-XMPD PD PD VDD VDD sg13_lv_pmos w=8u l=0.5u              ; long, so the copies follow at any Vds
-XMPG GS PD VDD VDD sg13_lv_pmos w=8u l=0.5u              ; 50 uA into the gm replica
+* The reference diode drives only the PMOS feeder. The feeder runs at four
+* times the reference and its PMOS are short, so PD charges its mirror gates
+* within about 1 ns of the supply ramp. The tail loads hang on NB, which has
+* its own diode.
+XMR  IBIAS IBIAS VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4      ; four units at 25 uA
+XMRS PD    IBIAS VSS VSS sg13_lv_nmos w=32u l=0.5u ng=16    ; 400 uA into the PMOS diode
+XMPD PD    PD    VDD VDD sg13_lv_pmos w=32u l=0.3u ng=8     ; 4 um fingers at 50 uA, the PMOS unit
 
-* gm driver gate, replica of one steering side at 1/12 of its current
-XMGR VGM VGM GR VSS sg13_lv_nmos w=2u l=0.13u            ; 1/12 of the 24 um steering device
-XRGS GR GT VSS rppd w=0.5u l=3.9u b=0                    ; 2.0 kohm, 12x the 170 ohm degeneration
-XRGT GT VSS VSS rppd w=0.5u l=8.5u b=0                   ; 4.4 kohm, 0.22 V for the tail
-XRGO GS VGM VSS rppd w=0.5u l=0.5u b=0                   ; isolates the PMOS drain from the bypass
-XCGM VGM VSS cap_cmim w=10u l=10u                        ; 150 fF holds the common mode the gate resistors couple in
+* ------------------------------------------------------------------------------
+* Near-end mirror node
+* ------------------------------------------------------------------------------
 
-* VDD/2 for the off bank switch nodes
-XRM1 VDD VMID VSS rppd w=0.5u l=38u b=0                  ; 20 kohm each, 30 uA
-XRM2 VMID VSS VSS rppd w=0.5u l=38u b=0
-XCMD VMID VSS cap_cmim w=10u l=10u                       ; 150 fF against bank switching
+XMPN NB    PD    VDD VDD sg13_lv_pmos w=32u l=0.3u ng=8     ; 400 uA charges the tail gates within a few ns
+XMN  NB    NB    VSS VSS sg13_lv_nmos w=32u l=0.5u ng=16    ; 16 units, receiver and gm tails mirror from here
 
-* receiver gate, replica of one common-gate side at 1/8 of its current
-XMPC VCG PD VDD VDD sg13_lv_pmos w=36u l=0.5u ng=4     ; 225 uA in four fingers, wide for its 0.13 V at ss_cold
-XMCR VCG VCG CR VSS sg13_lv_nmos w=16u l=0.13u ng=4      ; 1/8 of the 128 um common-gate device
-XRCR CR VSS VSS rppd w=1u l=4.4u b=0                     ; 1.2 kohm puts the replica source near the tail's 0.3 V
+* ------------------------------------------------------------------------------
+* Current to the far end
+* ------------------------------------------------------------------------------
 
-* divider clock gate, replica of one clock device at 1/20 of its rest current
-XMPK VCLK PD VDD VDD sg13_lv_pmos w=4u l=0.5u            ; 25 uA
-XMKR VCLK VCLK KR VSS sg13_lv_nmos w=1u l=0.2u           ; 1/20 of the 20 um clock device
-XRKR KR VSS VSS rppd w=0.5u l=15u b=0                    ; 7.9 kohm, 0.2 V for the latch tail
-XCKD VCLK VSS cap_cmim w=10u l=10u                       ; 150 fF, as VGM
+* The line lands on the far-end diode, a low-impedance node, so its 3 mm of
+* wire capacitance settles with that diode and not through a filter.
+XMPF IFAR  PD    VDD VDD sg13_lv_pmos w=32u l=0.3u ng=8     ; 400 uA, sixteen far-end units
+
+* ------------------------------------------------------------------------------
+* gm driver gate
+* ------------------------------------------------------------------------------
+
+* Full-size replica of one steering side at the current it carries at the zero
+* crossing, with its degeneration and the tail allowance below it. Its low
+* output resistance lets the AC-coupled gates settle after the supply ramp.
+XMPG VGM   PD    VDD VDD sg13_lv_pmos w=36u l=0.3u ng=9     ; 450 uA, half the gm tail
+XMGR VGM   VGM   GR  VSS sg13_lv_nmos w=48u l=0.13u ng=12   ; same as one steering side
+XRGS GR    GT    VSS rppd w=5u l=2u b=0                     ; 100 ohm, the degeneration
+XRGT GT    VSS   VSS rppd w=2u l=4.4u b=0                   ; 570 ohm, 0.26 V for the tail
+XCGM VGM   VSS   cap_cmim w=10u l=10u                       ; 150 fF holds the common mode the gate resistors couple in
+
+* ------------------------------------------------------------------------------
+* Receiver gate
+* ------------------------------------------------------------------------------
+
+XMPC VCG   PD    VDD VDD sg13_lv_pmos w=36u l=0.3u ng=9     ; 450 uA charges VCG and the gates within a few ns
+XMCR VCG   VCG   CR  VSS sg13_lv_nmos w=32u l=0.13u ng=8    ; 1/4 of the 128 um common-gate device
+XRCR CR    VSS   VSS rppd w=2u l=4.4u b=0                   ; 600 ohm puts the replica source near the tail's 0.3 V
 .ends

@@ -5,15 +5,15 @@
 .subckt katydid_quad INP INN B1 B0 IBIAS P0 P1 P2 P3 VDD VSS
 
 * near end
-XRX  INP INN RXP RXN NB VCG VDD VSS receiver
-XGM  RXP RXN LAP LAN NB VGM VDD VSS gm_driver
+XRX  INP INN RXP RXN NBN VCG VDD VSS receiver
+XGM  RXP RXN LAP LAN NBN VGM VDD VSS gm_driver
 
 * 3 mm TopMetal2 pair
 XLN  LAP LAN LBP LBN VSS line_tm2
 
 * far end, boosted tank
 XTK  LBP LBN TANKP TANKN B1 B0 NB VMID VDD VSS tank_core
-XLT  TANKP TANKN VDD inductor_ct ldiff=5n
+XLT  TANKP TANKN VDD inductor_ct ldiff=7n
 
 * quadrature divider
 XDIV TANKP TANKN IP IN QP QN NB VCLK VDD VSS divider
@@ -25,8 +25,9 @@ XPB1 QN PH2 PH1 P1 VDD VSS pulse_buffer
 XPB2 IP PH3 PH2 P2 VDD VSS pulse_buffer
 XPB3 QP PH0 PH3 P3 VDD VSS pulse_buffer
 
-* bias
-XBI  IBIAS NB VGM VCG VCLK VMID VDD VSS bias
+* bias, near end and far end, joined by one current line
+XBI  IBIAS NBN VGM VCG NB VDD VSS bias
+XBF  NB VCLK VMID VP VDD VSS bias_far
 
 * wire loads
 CWTP TANKP VSS 6f    ; wire estimate, 50 um of Metal5 from tank to divider at 0.12 fF/um
@@ -39,5 +40,5 @@ CWH0 PH0 VSS 5f      ; wire estimate, 40 um of Metal3 between slices at 0.12 fF/
 CWH1 PH1 VSS 5f
 CWH2 PH2 VSS 5f
 CWH3 PH3 VSS 10f     ; wire estimate, 80 um, the loop back from the last slice to the first
-CWNB NB VSS 400f     ; wire estimate, 3 mm bias line along the TopMetal2 pair at 0.13 fF/um
+CWNB NB VSS 390f     ; wire estimate, 3 mm current line to the far-end diode at 0.13 fF/um
 .ends

@@ -20,8 +20,8 @@ XRGN VCG  GN   VSS rppd w=4u l=0.8u b=0
 XCG  VCG  VSS  cap_cmim w=20u l=20u                    ; 600 fF
 
 * source current
-XMT1 SP   NB   VSS  VSS sg13_lv_nmos w=2u l=0.5u m=72  ; 72 units, 1.66 mA at 0.29 V of Vds
-XMT2 SN   NB   VSS  VSS sg13_lv_nmos w=2u l=0.5u m=72
+XMT1 SP   NB   VSS  VSS sg13_lv_nmos w=144u l=0.5u ng=72  ; 72 units, 1.8 mA at 0.29 V of Vds
+XMT2 SN   NB   VSS  VSS sg13_lv_nmos w=144u l=0.5u ng=72
 
 * load
 * The total is near 440 ohm rather than 350 because the source node and the

@@ -10,29 +10,32 @@ katydid-quad delivery AC review
 .include cells/inductor_ct.spice
 .include cells/divider.spice
 .include cells/bias.spice
+.include cells/bias_far.spice
 
 .param b1v=1 b0v=0
 
 * supply, bias and bank code
 VDD   VDD 0 {vdd}
 IBIAS VDD IBIAS 100u
-XBI   IBIAS NB VGM VCG VCLK VMID VDD 0 bias
+XBI   IBIAS NBN VGM VCG NB VDD 0 bias
+XBF   NB VCLK VMID VP VDD 0 bias_far
+CWNB  NB 0 390f
 VB1   B1 0 {b1v*vdd}
 VB0   B0 0 {b0v*vdd}
 
 * receiver output stand-in, 1 V differential small signal
-VIP GIP 0 DC 0.9 AC 0.5
-VIN GIN 0 DC 0.9 AC -0.5
+VIP GIP 0 DC 1.2 AC 0.5
+VIN GIN 0 DC 1.2 AC -0.5
 
 * gm driver, line with current probes at both ends, tank
-XGM  GIP GIN DP DN NB VGM VDD 0 gm_driver
+XGM  GIP GIN DP DN NBN VGM VDD 0 gm_driver
 VNP  DP LAP 0
 VNN  DN LAN 0
 XLN  LAP LAN LBP LBN 0 line_tm2
 VFP  LBP SP 0
 VFN  LBN SN 0
 XTK  SP SN TANKP TANKN B1 B0 NB VMID VDD 0 tank_core
-XLT  TANKP TANKN VDD inductor_ct ldiff=5n
+XLT  TANKP TANKN VDD inductor_ct ldiff=7n
 XDIV TANKP TANKN IP IN QP QN NB VCLK VDD 0 divider
 
 .control
@@ -40,7 +43,19 @@ set num_threads=1
 op
 echo "cascode_source_v = $&v(sp)"
 echo "gm_tail_v = $&v(xgm.tail)"
-echo "cross_tail_v = $&v(xtk.xp)"
+echo "cross_tail_v = $&v(xtk.xt)"
+echo "nb_v = $&v(nb)"
+echo "nbn_v = $&v(nbn)"
+let cross_gm = @n.xtk.xmxp.nsg13_lv_nmos[gm]
+let cross_id = @n.xtk.xmxp.nsg13_lv_nmos[ids]
+let cross_gm_id = cross_gm/cross_id
+let cascode_gm = @n.xtk.xmcp.nsg13_lv_nmos[gm]+@n.xtk.xmcp.nsg13_lv_nmos[gmbs]
+let cascode_id = @n.xtk.xmcp.nsg13_lv_nmos[ids]
+echo "cross_id_ma = $&cross_id"
+echo "cross_gm_ms = $&cross_gm"
+echo "cross_gm_over_id = $&cross_gm_id"
+echo "cascode_id = $&cascode_id"
+echo "cascode_gm = $&cascode_gm"
 
 * current transfer and termination at f and 3f
 ac lin 3 4.8g 14.4g
@@ -57,7 +72,7 @@ echo "transfer_3f = $&transfer_3f"
 echo "cascode_zin_f_ohm = $&zin_f"
 echo "cascode_zin_3f_ohm = $&zin_3f"
 
-* tank center and boosted Q at each code
+* tank center, boosted Q and peak impedance at each code
 foreach code 0 1 2 3
   if $code = 0
     alterparam b1v=0
@@ -78,8 +93,11 @@ foreach code 0 1 2 3
   reset
   ac lin 301 3.5g 6.5g
   let tank = mag(v(tankp)-v(tankn))
+  let farend = mag((i(vfp)-i(vfn))/2)
+  let ztank = tank/farend
   meas ac peak max tank
   meas ac center max_at tank
+  meas ac zpeak max ztank
   let edge = peak/sqrt(2)
   meas ac low when tank=edge rise=1
   meas ac high when tank=edge fall=1
@@ -87,7 +105,8 @@ foreach code 0 1 2 3
   let quality = center/(high-low)
   echo code{$code}_center_ghz = $&ghz
   echo code{$code}_q = $&quality
-  unlet peak center low high ghz quality
+  echo code{$code}_ztank_ohm = $&zpeak
+  unlet peak center low high ghz quality zpeak
 end
 .endc
 .end

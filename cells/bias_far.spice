@@ -1,0 +1,27 @@
+* ==============================================================================
+* bias_far.spice    Far-end diode and replica biases
+* ==============================================================================
+
+.subckt bias_far NB VCLK VMID VP VDD VSS
+
+* far-end diode, fed across the 3 mm from the near-end mirror
+XMF  NB    NB    VSS VSS sg13_lv_nmos w=32u l=0.5u ng=16    ; 16 units at 25 uA, every far-end tail mirrors from here
+
+* PMOS reference, also left for the pulse slices
+XMPS VP    NB    VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2      ; 50 uA
+XMPD VP    VP    VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2      ; 4 um fingers at 25 uA
+
+* divider clock gate, replica of one clock device at 1/4 of its rest current
+* The replica runs at a quarter of the clock device so VCLK stays stiff while
+* the divider's 10 kohm gate resistors pull on it after the ramp. It keeps the
+* 1 um fingers of the earlier 1/20 replica, which set the clock gates' level.
+XMPK VCLK  VP    VDD VDD sg13_lv_pmos w=20u l=0.5u ng=5     ; 125 uA
+XMKR VCLK  VCLK  KR  VSS sg13_lv_nmos w=5u l=0.2u ng=5      ; five 1 um fingers, 1/4 of the 20 um clock device
+XRKR KR    VSS   VSS rppd w=2u l=12u b=0                    ; 1.6 kohm, 0.2 V for the latch tail
+XCKD VCLK  VSS   cap_cmim w=10u l=10u                       ; 150 fF holds the common mode the gate resistors couple in
+
+* VDD/2 for the off bank switch nodes
+XRM1 VDD   VMID  VSS rppd w=0.5u l=15u b=0                  ; 7.9 kohm each, 4 kohm against 150 fF
+XRM2 VMID  VSS   VSS rppd w=0.5u l=15u b=0
+XCMD VMID  VSS   cap_cmim w=10u l=10u                       ; 150 fF against bank switching
+.ends
