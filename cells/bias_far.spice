@@ -8,16 +8,16 @@
 XMF  NB    NB    VSS VSS sg13_lv_nmos w=32u l=0.5u ng=16    ; 16 units at 25 uA, every far-end tail mirrors from here
 
 * PMOS reference, also left for the pulse slices
-XMPS VP    NB    VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2      ; 50 uA
-XMPD VP    VP    VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2      ; 4 um fingers at 25 uA
+XMPS VP    NB    VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4      ; 100 uA
+XMPD VP    VP    VDD VDD sg13_lv_pmos w=16u l=0.3u ng=4     ; 4 um fingers at 25 uA
 
-* divider clock gate, replica of one clock device at 1/4 of its rest current
-* The replica runs at a quarter of the clock device so VCLK stays stiff while
+* divider clock gate, full-size replica of one clock device at its rest current
+* The replica runs at the clock device's own current so VCLK stays stiff while
 * the divider's 10 kohm gate resistors pull on it after the ramp. It keeps the
 * 1 um fingers of the earlier 1/20 replica, which set the clock gates' level.
-XMPK VCLK  VP    VDD VDD sg13_lv_pmos w=20u l=0.5u ng=5     ; 125 uA
-XMKR VCLK  VCLK  KR  VSS sg13_lv_nmos w=5u l=0.2u ng=5      ; five 1 um fingers, 1/4 of the 20 um clock device
-XRKR KR    VSS   VSS rppd w=2u l=12u b=0                    ; 1.6 kohm, 0.2 V for the latch tail
+XMPK VCLK  VP    VDD VDD sg13_lv_pmos w=80u l=0.3u ng=20    ; 500 uA
+XMKR VCLK  VCLK  KR  VSS sg13_lv_nmos w=20u l=0.2u ng=20    ; twenty 1 um fingers, the 20 um clock device
+XRKR KR    VSS   VSS rppd w=8u l=12u b=0                    ; 395 ohm, 0.2 V for the latch tail
 XCKD VCLK  VSS   cap_cmim w=10u l=10u                       ; 150 fF holds the common mode the gate resistors couple in
 
 * VDD/2 for the off bank switch nodes

@@ -13,11 +13,11 @@ XRN  VGM  GN   VSS rppd w=0.5u l=2.9u b=0
 * steering pair, drains open onto the line
 XM1  OUTN GP   SP   VSS sg13_lv_nmos w=48u l=0.13u ng=12  ; wide, so its Vgs leaves the tail its headroom at ss_cold
 XM2  OUTP GN   SN   VSS sg13_lv_nmos w=48u l=0.13u ng=12
-XRSP SP   TAIL VSS  rppd w=5u l=2u b=0              ; 100 ohm a side rounds the steered current into a trapezoid
-XRSN SN   TAIL VSS  rppd w=5u l=2u b=0
+XRSP SP   TAIL VSS  rppd w=4u l=2u b=0              ; 130 ohm a side rounds the steered current into a trapezoid
+XRSN SN   TAIL VSS  rppd w=4u l=2u b=0
 
 * tail
-XMT  TAIL NB   VSS  VSS sg13_lv_nmos w=72u l=0.5u ng=36   ; 36 units, 0.9 mA
+XMT  TAIL NB   VSS  VSS sg13_lv_nmos w=136u l=0.5u ng=34  ; 34 units of 4 um, 0.85 mA
 
 * wire loads
 CWP  OUTP VSS  10f    ; wire estimate, 80 um of Metal5 to the line at 0.12 fF/um

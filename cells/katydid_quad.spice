@@ -6,7 +6,7 @@
 
 * near end
 XRX  INP INN RXP RXN NBN VCG VDD VSS receiver
-XGM  RXP RXN LAP LAN NBN VGM VDD VSS gm_driver
+XGM  RXP RXN LAP LAN NBG VGM VDD VSS gm_driver
 
 * 3 mm TopMetal2 pair
 XLN  LAP LAN LBP LBN VSS line_tm2
@@ -26,7 +26,7 @@ XPB2 IP PH3 PH2 P2 VDD VSS pulse_buffer
 XPB3 QP PH0 PH3 P3 VDD VSS pulse_buffer
 
 * bias, near end and far end, joined by one current line
-XBI  IBIAS NBN VGM VCG NB VDD VSS bias
+XBI  IBIAS NBN NBG VGM VCG NB VDD VSS bias
 XBF  NB VCLK VMID VP VDD VSS bias_far
 
 * wire loads

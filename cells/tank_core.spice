@@ -20,18 +20,18 @@ XMBN SN   NB   VSS  VSS sg13_lv_nmos w=64u l=0.5u ng=32
 * Each source returns through its own rppd to one common tail. The source
 * resistors, well above 1/gm, set the loop gain, and the off device's source
 * stays near the tail instead of falling to VSS.
-XMXP TP   TN   XP   VSS sg13_lv_nmos w=16u l=0.13u ng=4    ; gm/Id near 10 at 0.15 mA
-XMXN TN   TP   XN   VSS sg13_lv_nmos w=16u l=0.13u ng=4
-XRXP XP   XT   VSS  rppd w=1u l=4.4u b=0                   ; 1.15 kohm, tail current times one resistor near 0.35 V
-XRXN XN   XT   VSS  rppd w=1u l=4.4u b=0
-XMXT XT   NB   VSS  VSS sg13_lv_nmos w=24u l=0.5u ng=12    ; 12 units, 0.3 mA
+XMXP TP   TN   XP   VSS sg13_lv_nmos w=8u l=0.13u ng=2    ; gm/Id near 10 at 0.15 mA
+XMXN TN   TP   XN   VSS sg13_lv_nmos w=8u l=0.13u ng=2
+XRXP XP   XT   VSS  rppd w=1u l=3.85u b=0                  ; 1.0 kohm, tail current times one resistor near 0.35 V
+XRXN XN   XT   VSS  rppd w=1u l=3.85u b=0
+XMXT XT   NB   VSS  VSS sg13_lv_nmos w=28u l=0.5u ng=14    ; 14 units, 0.35 mA
 
 * ------------------------------------------------------------------------------
 * Tank capacitance
 * ------------------------------------------------------------------------------
 
-XCFP TP   VSS  cap_cmim w=4.5u l=4.5u                      ; 63 fF, centers code 2 on 4.825 GHz at tt
-XCFN TN   VSS  cap_cmim w=4.5u l=4.5u
+XCFP TP   VSS  cap_cmim w=5.3u l=5.3u                      ; 63 fF, centers code 2 on 4.825 GHz at tt
+XCFN TN   VSS  cap_cmim w=5.3u l=5.3u
 
 * An on bit pulls its switch nodes to VSS. An off bit holds them at VMID
 * through rppd, so an off switch never sees more than about 1 V.
@@ -39,7 +39,7 @@ XCFN TN   VSS  cap_cmim w=4.5u l=4.5u
 * bank bit 0, one unit
 XC0P TP   S0P  cap_cmim w=3.8u l=3.8u                      ; 22 fF a side, one step of the 150 MHz band table
 XC0N TN   S0N  cap_cmim w=3.8u l=3.8u
-XMS0 S0P  B0   S0N  VSS sg13_lv_nmos w=6u l=0.13u ng=2     ; small on-resistance against the unit's reactance
+XMS0 S0P  B0   S0N  VSS sg13_lv_nmos w=12u l=0.13u ng=4    ; small on-resistance against the unit's reactance
 XMD0P S0P B0   VSS  VSS sg13_lv_nmos w=1u l=0.13u          ; pulls the switch nodes to VSS when on
 XMD0N S0N B0   VSS  VSS sg13_lv_nmos w=1u l=0.13u
 XR0P S0P  H0   VSS  rppd w=0.5u l=19u b=0                  ; 10 kohm, high against the unit's reactance
@@ -50,7 +50,7 @@ XMH0N H0  B0   VSS  VSS sg13_lv_nmos w=0.5u l=0.13u
 * bank bit 1, two units
 XC1P TP   S1P  cap_cmim w=5.4u l=5.4u                      ; 44 fF a side
 XC1N TN   S1N  cap_cmim w=5.4u l=5.4u
-XMS1 S1P  B1   S1N  VSS sg13_lv_nmos w=12u l=0.13u ng=4    ; twice bit 0
+XMS1 S1P  B1   S1N  VSS sg13_lv_nmos w=24u l=0.13u ng=8   ; twice bit 0
 XMD1P S1P B1   VSS  VSS sg13_lv_nmos w=1u l=0.13u
 XMD1N S1N B1   VSS  VSS sg13_lv_nmos w=1u l=0.13u
 XR1P S1P  H1   VSS  rppd w=0.5u l=19u b=0

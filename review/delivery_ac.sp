@@ -17,7 +17,7 @@ katydid-quad delivery AC review
 * supply, bias and bank code
 VDD   VDD 0 {vdd}
 IBIAS VDD IBIAS 100u
-XBI   IBIAS NBN VGM VCG NB VDD 0 bias
+XBI   IBIAS NBN NBG VGM VCG NB VDD 0 bias
 XBF   NB VCLK VMID VP VDD 0 bias_far
 CWNB  NB 0 390f
 VB1   B1 0 {b1v*vdd}
@@ -28,7 +28,7 @@ VIP GIP 0 DC 1.2 AC 0.5
 VIN GIN 0 DC 1.2 AC -0.5
 
 * gm driver, line with current probes at both ends, tank
-XGM  GIP GIN DP DN NBN VGM VDD 0 gm_driver
+XGM  GIP GIN DP DN NBG VGM VDD 0 gm_driver
 VNP  DP LAP 0
 VNN  DN LAN 0
 XLN  LAP LAN LBP LBN 0 line_tm2
@@ -49,13 +49,19 @@ echo "nbn_v = $&v(nbn)"
 let cross_gm = @n.xtk.xmxp.nsg13_lv_nmos[gm]
 let cross_id = @n.xtk.xmxp.nsg13_lv_nmos[ids]
 let cross_gm_id = cross_gm/cross_id
-let cascode_gm = @n.xtk.xmcp.nsg13_lv_nmos[gm]+@n.xtk.xmcp.nsg13_lv_nmos[gmbs]
 let cascode_id = @n.xtk.xmcp.nsg13_lv_nmos[ids]
 echo "cross_id_ma = $&cross_id"
 echo "cross_gm_ms = $&cross_gm"
 echo "cross_gm_over_id = $&cross_gm_id"
+let gm_tail_id = @n.xgm.xmt.nsg13_lv_nmos[ids]
+let gm_tail_vdsat = @n.xgm.xmt.nsg13_lv_nmos[vdss]
+let cross_tail_vdsat = @n.xtk.xmxt.nsg13_lv_nmos[vdss]
+let bleed_id = @n.xtk.xmbp.nsg13_lv_nmos[ids]
 echo "cascode_id = $&cascode_id"
-echo "cascode_gm = $&cascode_gm"
+echo "gm_tail_id = $&gm_tail_id"
+echo "gm_tail_vdsat = $&gm_tail_vdsat"
+echo "cross_tail_vdsat = $&cross_tail_vdsat"
+echo "bleed_id = $&bleed_id"
 
 * current transfer and termination at f and 3f
 ac lin 3 4.8g 14.4g

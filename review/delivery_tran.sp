@@ -31,14 +31,16 @@ VB0   B0 0 PWL(0 0 {ramp} {vdd*(code-2*floor(code/2))})
 * delivery path
 XSRC INP INN clock_source fin={fin}
 XRX  INP INN RXP RXN NBN VCG VDD 0 receiver
-XGM  RXP RXN DP DN NBN VGM VDD 0 gm_driver
+XGM  RXP RXN DP DN NBG VGM VDD 0 gm_driver
 VNP  DP LAP 0
 VNN  DN LAN 0
-XLN  LAP LAN LBP LBN 0 line_tm2
+XLN  LAP LAN FP FN 0 line_tm2
+VFP  FP LBP 0
+VFN  FN LBN 0
 XTK  LBP LBN TANKP TANKN B1 B0 NB VMID VDD 0 tank_core
 XLT  TANKP TANKN VDD inductor_ct ldiff=7n
 XDIV TANKP TANKN IP IN QP QN NB VCLK VDD 0 divider
-XBI  IBIAS NBN VGM VCG NB VDD 0 bias
+XBI  IBIAS NBN NBG VGM VCG NB VDD 0 bias
 XBF  NB VCLK VMID VP VDD 0 bias_far
 CWNB NB 0 390f
 CWTP TANKP 0 6f
@@ -54,7 +56,7 @@ IKICK 0 IP PULSE(0 20u 1.5n 20p 20p 100p 1)
 .control
 set num_threads=1
 tran 2p $&tstop_cs 0 2p
-write bias.raw v(nbn) v(nb) v(vgm) v(vcg) v(vclk) v(vmid) v(vp) v(xgm.gp) v(xgm.gn) v(xdiv.gp) v(xdiv.gn) v(xtk.h0) v(xtk.h1) v(tankp) v(tankn) v(xgm.tail) v(xtk.xt)
+write bias.raw v(nbn) v(nbg) v(nb) v(vgm) v(vcg) v(vclk) v(vmid) v(vp) v(xgm.gp) v(xgm.gn) v(xdiv.gp) v(xdiv.gn) v(xtk.h0) v(xtk.h1) v(tankp) v(tankn) v(xgm.tail) v(xtk.xt)
 linearize
 let fin = fin_cs
 let tend = tstop_cs
@@ -98,6 +100,20 @@ let line_ma = 2e3*sqrt(lc1*lc1+ls1*ls1)
 echo "rx_vpp = $&rxvpp"
 echo "gate_vpp = $&gatevpp"
 echo "line_fund_ma = $&line_ma"
+let lc3 = mean(linewin*cos(6*pi*fin*cycles))
+let ls3 = mean(linewin*sin(6*pi*fin*cycles))
+let line_hd3 = 10*log10((lc3*lc3+ls3*ls3)/(lc1*lc1+ls1*ls1))
+let farline = (i(vfp)-i(vfn))/2
+let farwin = farline[first,last]
+let fc1 = mean(farwin*cos(2*pi*fin*cycles))
+let fs1 = mean(farwin*sin(2*pi*fin*cycles))
+let fc3 = mean(farwin*cos(6*pi*fin*cycles))
+let fs3 = mean(farwin*sin(6*pi*fin*cycles))
+let far_ma = 2e3*sqrt(fc1*fc1+fs1*fs1)
+let far_hd3 = 10*log10((fc3*fc3+fs3*fs3)/(fc1*fc1+fs1*fs1))
+echo "line_hd3_db = $&line_hd3"
+echo "far_fund_ma = $&far_ma"
+echo "far_hd3_db = $&far_hd3"
 
 * tail headroom in the window
 let gmtail = v(xgm.tail)
@@ -109,6 +125,12 @@ let cascmin = vecmin(casc[first,last])
 echo "gm_tail_min_v = $&gmtmin"
 echo "cross_tail_min_v = $&xtmin"
 echo "cascode_source_min_v = $&cascmin"
+let cascvds = v(tankp)-v(lbp)
+let cvdsmin = vecmin(cascvds[first,last])
+let crossvds = v(tankp)-v(xtk.xp)
+let xvdsmin = vecmin(crossvds[first,last])
+echo "cascode_vds_min_v = $&cvdsmin"
+echo "cross_vds_min_v = $&xvdsmin"
 
 * device voltage on the far-end pair and cascode
 let xvds = vecmax(abs(v(tankp)-v(xtk.xp)))
@@ -120,7 +142,7 @@ echo "cascode_vds_max_v = $&cvds"
 
 * bias nodes at 6 ns against the end of the run
 let at6 = floor(6e-9/step)
-foreach node nbn nb vgm vcg vclk vmid vp
+foreach node nbn nbg nb vgm vcg vclk vmid vp
   let value = v($node)
   let moved = 1e3*(value[at6]-value[last])
   let final = value[last]

@@ -20,14 +20,14 @@ VDDB VDDB 0 {vdd}
 * ------------------------------------------------------------------------------
 * Bias, standing in for the bias cell
 * ------------------------------------------------------------------------------
-IREF VDDB NB 100u
-XMB  NB   NB  0   0 sg13_lv_nmos w=2u l=0.5u m=4
+IREF VDDB NB 400u
+XMB  NB   NB  0   0 sg13_lv_nmos w=32u l=0.5u ng=16
 
-* VCG replica: four fingers of the common-gate device (1/8) at 9 units, on an
+* VCG replica: eight fingers of the common-gate device (1/4) at 18 units, on an
 * rppd that sets the common-gate sources near 0.3 V
-IREP VDDB VCG 225u
-XMR  VCG  VCG VRS 0 sg13_lv_nmos w=16u l=0.13u ng=4
-XRR  VRS  0   0   rppd w=1u l=4.4u b=0
+IREP VDDB VCG 450u
+XMR  VCG  VCG VRS 0 sg13_lv_nmos w=32u l=0.13u ng=8
+XRR  VRS  0   0   rppd w=2u l=4.4u b=0
 
 * ------------------------------------------------------------------------------
 * Source, 0.6 Vpp differential open circuit behind 50 ohm a side
