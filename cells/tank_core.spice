@@ -8,7 +8,7 @@
 * Cascode and bleeds
 * ------------------------------------------------------------------------------
 
-XMCP TP   VDD  SP   VSS sg13_lv_nmos w=144u l=0.13u ng=36   ; about 100 ohm input at 0.8 to 2 mA
+XMCP TP   VDD  SP   VSS sg13_lv_nmos w=144u l=0.13u ng=36   ; wide, so its source leaves the gm tail its headroom
 XMCN TN   VDD  SN   VSS sg13_lv_nmos w=144u l=0.13u ng=36
 XMBP SP   NB   VSS  VSS sg13_lv_nmos w=64u l=0.5u ng=32    ; 32 units, 0.8 mA keeps the cascode on through the cycle
 XMBN SN   NB   VSS  VSS sg13_lv_nmos w=64u l=0.5u ng=32
@@ -20,7 +20,7 @@ XMBN SN   NB   VSS  VSS sg13_lv_nmos w=64u l=0.5u ng=32
 * Each source returns through its own rppd to one common tail. The source
 * resistors, well above 1/gm, set the loop gain, and the off device's source
 * stays near the tail instead of falling to VSS.
-XMXP TP   TN   XP   VSS sg13_lv_nmos w=8u l=0.13u ng=2    ; gm/Id near 10 at 0.15 mA
+XMXP TP   TN   XP   VSS sg13_lv_nmos w=8u l=0.13u ng=2     ; gm/Id near 10 at 0.175 mA
 XMXN TN   TP   XN   VSS sg13_lv_nmos w=8u l=0.13u ng=2
 XRXP XP   XT   VSS  rppd w=1u l=3.85u b=0                  ; 1.0 kohm, tail current times one resistor near 0.35 V
 XRXN XN   XT   VSS  rppd w=1u l=3.85u b=0
@@ -30,7 +30,7 @@ XMXT XT   NB   VSS  VSS sg13_lv_nmos w=28u l=0.5u ng=14    ; 14 units, 0.35 mA
 * Tank capacitance
 * ------------------------------------------------------------------------------
 
-XCFP TP   VSS  cap_cmim w=5.3u l=5.3u                      ; 63 fF, centers code 2 on 4.825 GHz at tt
+XCFP TP   VSS  cap_cmim w=5.3u l=5.3u                      ; 42 fF, code 2 centers at 4.87 GHz at tt and 4.81 GHz at ss_hot
 XCFN TN   VSS  cap_cmim w=5.3u l=5.3u
 
 * An on bit pulls its switch nodes to VSS. An off bit holds them at VMID

@@ -149,3 +149,74 @@ in the cells.
    mean differential output of the master latch, which moved by 3.9 mV sigma
    over three seeds (``signoff sim signoff/channel.toml mismatch --corner
    ss_cold --samples 3``).
+
+6. Far end and bias, second cut
+-------------------------------
+
+6.1 Bias nodes limited by slew after the supply ramp
+   The first current-fed bias took its PMOS feeder (PD) from a 100 uA
+   mirror and loaded it with about 270 um of l=0.5 um PMOS gates. NB still
+   moved 24 mV, VGM 52 mV and VCLK 110 mV between 6 ns and the end of a
+   17 ns delivery transient at tt, because 100 to 200 uA had to charge
+   several pF of tail gates, and VGM and VCLK came from replicas of several
+   kohm output resistance that also charged the AC-coupled gates. The feeder
+   now runs at 400 uA with l=0.3 um PMOS, each end has a 400 uA diode, and
+   the VGM, VCG and VCLK replicas run at a quarter to the full device
+   current (``review/bias_settling.sp``).
+
+6.2 Bank hold nodes and VMID relaxing for 10 ns
+   With a 0.5 um hold PMOS and 20 kohm rppd the off bank switch nodes, and
+   VMID with them, relaxed with a time constant near 4 ns after the ramp.
+   The hold PMOS is now 2 um wide, the switch-node rppd 10 kohm and the VMID
+   divider 7.9 kohm a side.
+
+6.3 Cross-coupled cascode gates loaded the tank
+   Capacitive cross-coupling of the cascode gates brought the cascode input
+   resistance to 53 to 70 ohm, but the unboosted tank impedance fell from
+   1.55 kohm to 1.05 kohm and the line's current transfer at 3f rose to 1.6
+   to 1.8, since the line is about a quarter wave long at 3f and was then
+   ended well below its odd-mode impedance. The divider input fell to
+   0.69 Vpp at ss_hot and HD3 reached -35.8 dBc at ff_cold (delivery
+   transient). The cascode gates stay at VDD.
+
+6.4 Cascode input resistance follows the tank
+   The delivery AC run gave line transfers that moved with every change of
+   tank tuning. The cascode's intrinsic gain is only 10 to 20, so its input
+   resistance is 1/gm plus the tank impedance over gm ro. The transfer is
+   therefore judged from the delivery transient and not from the AC run.
+
+6.5 Mirror currents 15% low at the slow corners
+   The gm tail carried 0.68 mA at ss_cold and 0.92 mA at ff_cold for a
+   0.9 mA design (delivery AC operating point). The tail ran at 0.2 V of Vds
+   against a diode at 0.5 V with l=0.5 um units, and the feeder NMOS ran at
+   0.33 V (ss_cold) to 0.77 V (ff_cold) against its diode. The gm tail now
+   mirrors from its own diode of 4 um units whose drain sits 0.22 V below
+   the gate through rppd, and the feeder NMOS has l=1 um. The tail then
+   carries 0.77 mA at ss_cold, 0.94 mA at tt and 1.05 mA at ff_cold for a
+   0.85 mA design. The remaining spread comes from the feeder's supply
+   dependence and is left in, because the amplitude window is met with it.
+
+6.6 HD3 from the boost pair's on device in triode
+   With a 24 um pair (gm/Id near 14) the on device's Vds fell to 16 mV at
+   the tank peak and HD3 reached -37.4 dBc at ff_cold, code 0, edge 0
+   (delivery transient). The pair is now 8 um (gm/Id near 10), whose larger
+   Vgs keeps the device out of deep triode.
+
+6.7 VCLK replica of the wrong finger width
+   A quarter-size VCLK replica drawn as one 5 um finger gave 0.67 V at tt
+   against 0.77 V from the earlier 1 um replica, which had set the divider's
+   clock bias. The replica now keeps 1 um fingers (twenty of them).
+
+6.8 Replica PMOS in triode at ss_cold
+   VGM sits near 0.89 V on a 1.08 V supply at ss_cold, so its PMOS source
+   has about 0.19 V and carries 75% of its current. The tail allowance
+   resistor was raised to 1.55 kohm, which keeps the gm tail 67 mV above
+   saturation at ss_cold (``review/tank_headroom.sp``).
+
+6.9 Divider residue on the 7 nH tank
+   With the input stopped, the ring bench at ss_cold shows 9.6 to 15.5 mVpp
+   at 6.11 GHz on the tank, twice the divider's free-running frequency, and
+   the same level before the kick (12.0 mVpp with the 5 nH tank). The
+   larger inductance passes more of the divider's drive above the band. The
+   row (20 mVpp) is met, and the 10 mVpp share planned for the divider
+   needs the divider's keep-out.
