@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CHANNEL := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim curves test pytest signoff runs review table clean
+.PHONY: sim bias-plot curves test pytest signoff runs review table clean
 
 # ------------------------------------------------------------------------------
 # Channel at typical, figures and output plot
@@ -16,6 +16,11 @@ CHANNEL := $(filter-out %.limits.toml,$(CONFIGS))
 sim:
 	$(SIGNOFF) sim signoff/channel.toml typical --corner tt
 	$(PYTHON) -m quad.plot build/signoff/channel.sim.typical/spec/typical/tt build/plots/typical_outputs.png
+
+# Bias nodes after the supply ramp at ss_cold
+bias-plot:
+	$(PYTHON) -m quad.review review/bias_settling.sp --corner ss_cold
+	$(PYTHON) -m quad.plot --bias build/review/bias_settling/ss_cold doc/bias_settling_ss_cold.png
 
 # Divider input against frequency for each code at tt, ss_hot and ff_cold, for the datasheet
 curves:

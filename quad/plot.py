@@ -1,7 +1,7 @@
 # ==============================================================================
 # plot.py    Output and divider-input waveforms of a channel run
 # ==============================================================================
-"""Plot the four outputs and the divider input of one channel run."""
+"""Plot the four outputs and the divider input of one channel run, or the bias nodes of a settling run."""
 
 import argparse
 import pathlib
@@ -43,13 +43,42 @@ def plot_run(folder, target, cycles=4):
     plt.close(figure)
 
 
+BIAS_NODES = ("nbn", "nbg", "nb", "vgm", "vcg", "vclk", "vmid", "vp")
+SETTLED_AT = 6e-9
+
+
+def plot_bias(folder, target):
+    """Each bias node against time, with a band of 1% about its final 1 ns mean."""
+    waves = read_raw(pathlib.Path(folder) / "bias.raw")
+    last = waves.time >= waves.time[-1] - 1e-9
+    figure, axes = plt.subplots(4, 2, figsize=(8, 7), sharex=True)
+    for axis, node in zip(axes.flat, BIAS_NODES):
+        values = waves.node(node)
+        final = values[last].mean()
+        axis.plot(waves.time * 1e9, values, linewidth=0.8)
+        axis.axhspan(0.99 * final, 1.01 * final, color="green", alpha=0.15)
+        axis.axvline(SETTLED_AT * 1e9, color="red", linewidth=0.6, linestyle="--")
+        axis.set_ylim(0.85 * final, 1.15 * final)
+        axis.set_ylabel(f"{node.upper()} (V)")
+        axis.grid(True, linewidth=0.3)
+    for axis in axes[-1]:
+        axis.set_xlabel("time (ns)")
+    figure.suptitle(f"Bias nodes after a 1 ns supply ramp, {pathlib.Path(folder).name}", fontsize=10)
+    figure.tight_layout()
+    target = pathlib.Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(target, dpi=80)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="run folder holding params.txt and waves.raw")
+    parser.add_argument("folder", help="run folder holding params.txt and waves.raw, or bias.raw")
     parser.add_argument("target", help="PNG to write")
+    parser.add_argument("--bias", action="store_true", help="plot a bias settling run")
     args = parser.parse_args(argv)
     try:
-        plot_run(args.folder, args.target)
+        (plot_bias if args.bias else plot_run)(args.folder, args.target)
     except MeasureError as error:
         print(f"plot: {error}", file=sys.stderr)
         return 1
