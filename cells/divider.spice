@@ -23,9 +23,8 @@ Cw2  GN   VSS  3f
 * Master latch, transparent while GP is high
 * ------------------------------------------------------------------------------
 
-* The regenerative pair is strong enough to divide a 0.4 Vpp clock, so with
-* the clock at rest the loop free-runs near 3 GHz. Twice that stays more than
-* 10% above the 5.2 GHz band edge. A pair small enough to rest statically
+* Equal 16 um data and regenerative pairs, so with the clock at rest the loop
+* free-runs rather than holding a state. A pair small enough to rest statically
 * (10 um) lost division at 0.4 Vpp at ss_hot.
 
 XRL1 VDD  IP   VSS rppd w=2u l=4u b=0              ; 555 ohm, 0.55 V swing at 1 mA
@@ -36,7 +35,7 @@ XMH1 IP   IN   SH1 VSS sg13_lv_nmos w=16u l=0.13u ng=4   ; regenerative pair
 XMH2 IN   IP   SH1 VSS sg13_lv_nmos w=16u l=0.13u ng=4
 XMC1 SD1  GP   T1  VSS sg13_lv_nmos w=20u l=0.2u ng=4    ; clock pair, 4 um2 each for offset
 XMC2 SH1  GN   T1  VSS sg13_lv_nmos w=20u l=0.2u ng=4
-XMT1 T1   NB   VSS VSS sg13_lv_nmos w=2u l=0.5u m=40     ; 40 units, 1.0 mA
+XMT1 T1   NB   VSS VSS sg13_lv_nmos w=80u l=0.5u ng=40 ; 40 mirror units in one device, 1.0 mA
 
 * ------------------------------------------------------------------------------
 * Slave latch, transparent while GN is high
@@ -50,7 +49,7 @@ XMH3 QP   QN   SH2 VSS sg13_lv_nmos w=16u l=0.13u ng=4
 XMH4 QN   QP   SH2 VSS sg13_lv_nmos w=16u l=0.13u ng=4
 XMC3 SD2  GN   T2  VSS sg13_lv_nmos w=20u l=0.2u ng=4
 XMC4 SH2  GP   T2  VSS sg13_lv_nmos w=20u l=0.2u ng=4
-XMT2 T2   NB   VSS VSS sg13_lv_nmos w=2u l=0.5u m=40
+XMT2 T2   NB   VSS VSS sg13_lv_nmos w=80u l=0.5u ng=40
 
 * ------------------------------------------------------------------------------
 * Output wiring

@@ -20,10 +20,10 @@ XDIV TANKP TANKN IP IN QP QN NB VCLK VDD VSS divider
 
 * pulse slices, each ANDs its phase with the next
 * A slice inverts, so each takes the complement of its phase (PH0 follows IP).
-XPB0 IN PH1 PH0 P0 VDD VSS pulse_buffer
-XPB1 QN PH2 PH1 P1 VDD VSS pulse_buffer
-XPB2 IP PH3 PH2 P2 VDD VSS pulse_buffer
-XPB3 QP PH0 PH3 P3 VDD VSS pulse_buffer
+XPB0 IN PH1 PH0 P0 VP VDD VSS pulse_buffer
+XPB1 QN PH2 PH1 P1 VP VDD VSS pulse_buffer
+XPB2 IP PH3 PH2 P2 VP VDD VSS pulse_buffer
+XPB3 QP PH0 PH3 P3 VP VDD VSS pulse_buffer
 
 * bias
 XBI  IBIAS NB VGM VCG VCLK VMID VDD VSS bias

@@ -25,6 +25,11 @@ IR   vbias vclk 25u
 XMR  vclk  vclk vr 0 sg13_lv_nmos w=1u l=0.2u
 XRR  vr    0    0 rppd w=0.5u l=15u b=0
 
+* Slice PMOS gate bias, a replica for the bias cell
+XMVS vp    nb   0   0   sg13_lv_nmos w=4u l=0.5u ng=2    ; two mirror units, 50 uA
+XMVD vp    vp   vdp vdp sg13_lv_pmos w=5u l=0.13u     ; 10 uA/um, 0.15 V overdrive as a slice PMOS
+XCVP vp    vdp  cap_cmim w=10u l=10u           ; 150 fF to the slice supply
+
 * ------------------------------------------------------------------------------
 * Clock source, 100 ohm per side, stopped at VDD after 12 cycles
 * ------------------------------------------------------------------------------
@@ -47,11 +52,15 @@ Ikick 0 ip PULSE(0 20u 0.2n 20p 20p 100p 1)
 * A second pulse after the stop checks that the rest state recovers
 Ikick2 0 qp PULSE(0 40u 4n 20p 20p 100p 1)
 
+* A static offset into one latch node stands in for mismatch. Without it the
+* divider can rest exactly balanced, a metastable state that passes falsely.
+Ioffset 0 in 5u
+
 * A slice inverts, so each takes the complement of its phase, as in the top cell
-XB0  in ph1 ph0 p0 vdp 0 pulse_buffer
-XB1  qn ph2 ph1 p1 vdp 0 pulse_buffer
-XB2  ip ph3 ph2 p2 vdp 0 pulse_buffer
-XB3  qp ph0 ph3 p3 vdp 0 pulse_buffer
+XB0  in ph1 ph0 p0 vp vdp 0 pulse_buffer
+XB1  qn ph2 ph1 p1 vp vdp 0 pulse_buffer
+XB2  ip ph3 ph2 p2 vp vdp 0 pulse_buffer
+XB3  qp ph0 ph3 p3 vp vdp 0 pulse_buffer
 
 XL0  p0 vdp 0 serializer_load
 XL1  p1 vdp 0 serializer_load
@@ -82,11 +91,13 @@ echo "rest_qpp_mv = $&qpp_mv"
 echo "rest_i_v = $&iavg"
 echo "rest_q_v = $&qavg"
 
-* Static when both outputs move less than 5 mV; otherwise count the
-* free-running cycles and compare twice their rate with the band
-let static = 0
-if ipp < 5e-3 & qpp < 5e-3
-  let static = 1
+* Static when both outputs move less than 5 mV and each holds at least 0.1 V
+* differential, so a balanced rest does not count. Otherwise twice the
+* free-running rate must reach 6.7 GHz, 1.27 times the highest code 0 tank
+* center (ff_cold).
+set rest_ok = 0
+if ipp < 5e-3 & qpp < 5e-3 & abs(iavg) > 0.1 & abs(qavg) > 0.1
+  set rest_ok = 1
   echo "rest_static = 1"
 else
   echo "rest_static = 0"
@@ -101,17 +112,15 @@ else
   meas tran ta when did=0 rise=1 from=7n > meas.log
   meas tran tb when did=0 rise=$&ni from=7n > meas.log
   let ffree = (ni-1)/(tb-ta)
-  let f2 = 2*ffree/1e9
   let free_ghz = ffree/1e9
+  let double_ghz = 2*free_ghz
   echo "free_ghz = $&free_ghz"
-  let below = (4.6-f2)/4.6*100
-  let above = (f2-5.2)/5.2*100
-  let dist = below
-  if above > below
-    let dist = above
+  echo "double_ghz = $&double_ghz"
+  if double_ghz >= 6.7
+    set rest_ok = 1
   end
-  echo "band_distance_pct = $&dist"
 end
+echo "rest_ok = $rest_ok"
 .endc
 
 .end
