@@ -73,11 +73,12 @@ def corner_include(corner, seed=None):
 
 # Review runs behind make review: finding, deck, corners
 REVIEW = [
-    ("R1 R8", "review/delivery_ac.sp", ["tt", "ss_hot", "ff_cold"]),
+    ("R1 R8 R17", "review/delivery_ac.sp", ["tt", "ss_cold", "ss_hot", "ff_cold"]),
     ("R3", "review/receiver_match.sp", ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot_lowv"]),
     ("R3", "benches/typical.sp", ["ff_hot_lowv"]),
     ("R4 R16", "review/divider_rest.sp", ["tt", "ss_cold", "ss_hot", "ff_cold"]),
-    ("R6", "review/tank_headroom.sp", ["ss_cold", "ss_hot"]),
+    ("R6 R13", "review/tank_headroom.sp", ["ss_cold", "ss_hot"]),
+    ("R12", "review/bias_settling.sp", ["tt", "ss_cold", "ss_hot", "ff_cold"]),
     ("R7", "review/divider_clock.sp", ["ss_cold", "ff_cold"]),
     ("R10", "review/divider_buffers.sp", ["tt"]),
     ("R15", "review/slice_load.sp", ["tt", "ss_cold", "ss_hot", "ff_cold"]),
