@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CHANNEL := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test pytest signoff stress review table clean
+.PHONY: sim test pytest signoff stress review table layout pictures clean
 
 # ------------------------------------------------------------------------------
 # Channel at typical, figures and output plot
@@ -34,6 +34,23 @@ signoff:
 	@status=0; for config in $(CHANNEL); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# Drawn core, GDS from the Magic scripts and pictures for the docs
+# ------------------------------------------------------------------------------
+
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN   := gm_driver tank_core
+
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/extblock.py
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
+	klayout -zz -r layout/extblock.py -rd gds=$@
+
+pictures: layout
+	$(foreach cell,$(DRAWN),klayout -zz -r layout/picture.py -rd gds=build/layout/$(cell).gds -rd png=doc/layout_$(cell).png;)
 
 # ------------------------------------------------------------------------------
 # Block-level review runs

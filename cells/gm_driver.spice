@@ -18,8 +18,4 @@ XRSN SN   TAIL VSS  rppd w=3u l=2u b=0
 
 * tail
 XMT  TAIL NB   VSS  VSS sg13_lv_nmos w=2u l=0.5u m=48     ; 48 units, 1.2 mA
-
-* wire loads
-CWP  OUTP VSS  10f    ; wire estimate, 80 um of Metal5 to the line at 0.12 fF/um
-CWN  OUTN VSS  10f
 .ends

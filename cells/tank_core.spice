@@ -9,15 +9,15 @@ XMCP TP   VDD  SP   VSS sg13_lv_nmos w=96u l=0.13u ng=24   ; wide for headroom a
 XMCN TN   VDD  SN   VSS sg13_lv_nmos w=96u l=0.13u ng=24
 
 * bleeds, keep both cascodes conducting through the cycle
-XMBP SP   NB   VSS  VSS sg13_lv_nmos w=2u l=0.5u m=32      ; 32 units, 0.8 mA
-XMBN SN   NB   VSS  VSS sg13_lv_nmos w=2u l=0.5u m=32
+XMBP SP   NB   VSS  VSS sg13_lv_nmos w=64u l=0.5u ng=32    ; 32 fingers of the 25 uA unit, 0.8 mA
+XMBN SN   NB   VSS  VSS sg13_lv_nmos w=64u l=0.5u ng=32
 
-* cross-coupled pair, split tails, degenerated
-XMXP TP   TN   XP   VSS sg13_lv_nmos w=24u l=0.13u ng=6    ; wide for a low Vgs, tails keep their headroom
+* cross-coupled pair, degenerated into one common tail
+XMXP TP   TN   XP   VSS sg13_lv_nmos w=24u l=0.13u ng=6    ; wide for a low Vgs, the tail keeps its headroom
 XMXN TN   TP   XN   VSS sg13_lv_nmos w=24u l=0.13u ng=6
-XRX  XP   XN   VSS  rppd w=1u l=8u b=0                     ; 2.1 kohm sets the loop gain near 0.5
-XMTP XP   NB   VSS  VSS sg13_lv_nmos w=2u l=0.5u m=16      ; 16 units, 0.4 mA a side
-XMTN XN   NB   VSS  VSS sg13_lv_nmos w=2u l=0.5u m=16
+XRXP XP   XT   VSS  rppd w=2u l=5.4u b=0                   ; 700 ohm, 0.35 V at the full tail current
+XRXN XN   XT   VSS  rppd w=2u l=5.4u b=0
+XMT  XT   NB   VSS  VSS sg13_lv_nmos w=40u l=0.5u ng=20    ; 20 fingers of the 25 uA unit, 0.5 mA
 
 * fixed tank capacitance, each side to VSS so no node floats
 XCFP TP   VSS  cap_cmim w=10.8u l=10.8u                    ; 175 fF, centers code 2 on 4.825 GHz at tt
@@ -46,10 +46,4 @@ XR1P S1P  H1   VSS  rppd w=0.5u l=38u b=0
 XR1N S1N  H1   VSS  rppd w=0.5u l=38u b=0
 XMH1P H1  B1   VMID VDD sg13_lv_pmos w=0.5u l=0.13u
 XMH1N H1  B1   VSS  VSS sg13_lv_nmos w=0.5u l=0.13u
-
-* wire loads
-CWTP TP   VSS  12f    ; wire estimate, 100 um of Metal5 to the coil outside the core at 0.12 fF/um
-CWTN TN   VSS  12f
-CWSP SP   VSS  4f     ; wire estimate, 30 um of Metal5 from the line end to the cascode at 0.12 fF/um
-CWSN SN   VSS  4f
 .ends

@@ -1,0 +1,521 @@
+# ==============================================================================
+# tank_core.tcl    Layout of the cascode, boosted tank and bank
+# ==============================================================================
+
+# ------------------------------------------------------------------------------
+# Sizes, in um
+# ------------------------------------------------------------------------------
+
+set cascode_w     4.0     ;# per finger, 24 fingers a side
+set cascode_l     0.13
+set cross_w       4.0     ;# per finger, 6 fingers a side
+set cross_l       0.13
+set bleed_w       2.0     ;# per finger, 32 fingers a side in units of 4
+set bleed_l       0.5
+set bleed_unit    4
+set tail_w        2.0     ;# per finger
+set tail_l        0.5
+set tail_nf       20
+set source_w      2.0
+set source_l      5.4
+set fixed_w       10.8
+set bank_w        {4.5 6.3}
+set switch_nf     {2 4}   ;# 4 um fingers
+set pull_w        1.0
+set hold_w        0.5
+set hold_r_w      0.5
+set hold_r_l      19.0    ;# two in series a side
+
+# Unit orders, A and B being the P and N sides
+set cascode_pattern [concat D [lrepeat 6 A B B A A B B A] D]
+set cross_pattern   {D A B B A A B B A A B B A D}
+set bleed_pattern   {D A B B A A B B A A B B A A B B A D}
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - 0.15}] [expr {$y - $half}] [expr {max($x1, $x2) + 0.15}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - 0.15}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.15}]
+}
+
+proc via {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Vias from metal1 up to metal4, with landing pads large enough for minimum area
+proc stack {x y} {
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    foreach layer {via1 via2 via3} { via $layer $x $y }
+}
+
+# Place a kit device with its bounding box centred on x, y
+proc place {device name x y args} {
+    box 0um 0um 0um 0um
+    magic::gencell sg13g2::$device $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [um [expr {$x - ($x2 - $x1) / 2.0}]] [um [expr {$y - ($y2 - $y1) / 2.0}]]
+    select clear
+}
+
+# NMOS with its gate pads widened on metal2, which the generator draws below
+# minimum area. Without the bottom contacts its bounding box is off the channel centre.
+proc mos {name x y w l nf {bottom 1}} {
+    set shift [expr {$bottom ? 0.0 : 0.095}]
+    place sg13_lv_nmos $name $x [expr {$y + $shift}] w $w l $l nf $nf botc $bottom \
+        conn_gates [expr {$nf > 1 && $l < 0.3}]
+    set pad [expr {$w / 2 + 0.075}]
+    for {set j 0} {$j < $nf} {incr j} {
+        set gx [gate_x $x $nf $l $j]
+        rect metal2 [expr {$gx - 0.1}] [expr {$y + $pad}] [expr {$gx + 0.1}] [expr {$y + $pad + 0.74}]
+        if {$bottom} {
+            rect metal2 [expr {$gx - 0.1}] [expr {$y - $pad - 0.74}] [expr {$gx + 0.1}] [expr {$y - $pad}]
+        }
+    }
+}
+
+# Poly resistor, a narrow one with its pad metal2 lengthened outward for minimum area
+proc resistor {name x y w l} {
+    place rppd $name $x $y w $w l $l guard 0 bar 0
+    if {$w >= 1.0} { return }
+    set half [expr {$w / 2 - 0.07}]
+    set inner [expr {$l / 2 + 0.055}]
+    rect metal2 [expr {$x - $half}] [expr {$y + $inner}] [expr {$x + $half}] [expr {$y + $inner + 0.55}]
+    rect metal2 [expr {$x - $half}] [expr {$y - $inner - 0.55}] [expr {$x + $half}] [expr {$y - $inner}]
+}
+
+proc strip_x {x nf l k} { return [expr {$x + ($k - $nf / 2.0) * ($l + 0.38)}] }
+proc gate_x  {x nf l j} { return [expr {$x + ($j + 0.5 - $nf / 2.0) * ($l + 0.38)}] }
+
+# Diffusion runs 0.1 um past the contact strip at both ends to enclose the last cut
+proc tap {x1 x2 y} {
+    rect psd $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    rect psc [expr {$x1 + 0.1}] [expr {$y - 0.15}] [expr {$x2 - 0.1}] [expr {$y + 0.15}]
+}
+
+# Dummy finger with every terminal tied through metal2 to the taps above and below
+proc dummy {name x y w l tap_offset} {
+    mos $name $x $y $w $l 1
+    set half [expr {($l + 0.38) / 2.0 + 0.1}]
+    rect metal2 [expr {$x - $half}] [expr {$y - $tap_offset - 0.15}] [expr {$x + $half}] [expr {$y + $tap_offset + 0.15}]
+    via via1 $x [expr {$y - $tap_offset}]
+    via via1 $x [expr {$y + $tap_offset}]
+}
+
+# Single finger with its gate contact on top only, so that the source can drop
+# on metal2 to the tap below. Its bounding box is then off the channel centre.
+# The generator's gate via sits too close to the diffusion strips of a narrow
+# finger, so the gate is taken up through a via of its own 0.55 um higher.
+proc small {device name x y w} {
+    set shift [expr {$device eq "sg13_lv_pmos" ? 0.03 : 0.095}]
+    place $device $name $x [expr {$y + $shift}] w $w l 0.13 nf 1 botc 0 viagate 0
+    set gate_y [expr {$y + $w / 2 + 0.22}]
+    rect metal1 [expr {$x - 0.215}] [expr {$gate_y - 0.105}] [expr {$x + 0.215}] [expr {$gate_y + 0.35}]
+    rect metal2 [expr {$x - 0.1}] $gate_y [expr {$x + 0.1}] [expr {$gate_y + 0.8}]
+    rect metal2 [expr {$x - 0.355}] [expr {$y - 0.6}] [expr {$x - 0.155}] $y
+    via via1 $x [expr {$gate_y + 0.15}]
+    via via2 $x [expr {$gate_y + 0.55}]
+    via via2 [expr {$x - 0.255}] $y
+    rect metal3 [expr {$x - 0.95}] [expr {$y - 0.1}] [expr {$x - 0.105}] [expr {$y + 0.1}]
+    rect metal3 [expr {$x - 0.15}] [expr {$gate_y + 0.45}] [expr {$x + 0.8}] [expr {$gate_y + 0.65}]
+}
+
+proc source_down {x y tap_y} {
+    rect metal2 [expr {$x - 0.1}] [expr {$tap_y - 0.15}] [expr {$x + 0.1}] $y
+    via via1 $x $tap_y
+}
+
+proc label_pin {name layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make
+}
+
+
+load tank_core -quiet
+select top cell
+erase *
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+
+set axis      43.0
+set right     86.0
+set bleed_y   3.0
+set tail_y    8.6
+set cross_y   16.0
+set cascode_y 24.0
+set device_y  31.0
+set bus_y     35.2
+set resist_y  53.0
+set nb_x      [expr {$axis - 38.4}]
+set vss_x     [expr {$axis + 39.1}]
+set vdd_x     [expr {$axis + 36.0}]
+set tp_x      [expr {$axis - 41.4}]
+set tn_x      [expr {$axis + 41.4}]
+set sp_x      [expr {$axis - 11.7}]
+set sn_x      [expr {$axis + 11.7}]
+set xp_x      [expr {$axis - 10.3}]
+set xn_x      [expr {$axis + 10.3}]
+
+# Channel of metal3 buses between the devices and the bank
+set buses {VSS VDD VMID B0 B1 S0P S0N S1P S1N H0 H1}
+for {set i 0} {$i < [llength $buses]} {incr i} {
+    set bus([lindex $buses $i]) [expr {$bus_y + 0.7 * $i}]
+}
+
+# Column from a point on metal3 up or down to its bus
+proc drop {x y net} {
+    global bus
+    vwire metal4 $x $y $bus($net)
+    via via3 $x $y
+    via via3 $x $bus($net)
+    lappend ::reach($net) $x
+}
+
+# Row of single-finger units in a common-centroid order
+proc unit_row {prefix pattern y w l pitch tap_offset} {
+    global axis
+    set count [llength $pattern]
+    set units {}
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr {$axis + ($i - ($count - 1) / 2.0) * $pitch}]
+        set role [lindex $pattern $i]
+        if {$role eq "D"} {
+            dummy ${prefix}_dummy_$i $x $y $w $l $tap_offset
+        } else {
+            mos ${prefix}_$i $x $y $w $l 1
+            lappend units $role $x
+        }
+    }
+    return $units
+}
+
+# ------------------------------------------------------------------------------
+# Bleeds, common centroid
+# ------------------------------------------------------------------------------
+
+set bleed_pitch [expr {$bleed_unit * ($bleed_l + 0.38) + 0.3 + 0.5}]
+set count [llength $bleed_pattern]
+set bleed_half [expr {($count - 1) / 2.0 * $bleed_pitch}]
+for {set i 0} {$i < $count} {incr i} {
+    set x [expr {$axis + ($i - ($count - 1) / 2.0) * $bleed_pitch}]
+    set role [lindex $bleed_pattern $i]
+    if {$role eq "D"} {
+        set x [expr {$x + ($i == 0 ? 1 : -1) * ($bleed_pitch / 2 - 0.8)}]
+        dummy bleed_dummy_$i $x $bleed_y $bleed_w $bleed_l 1.9
+        continue
+    }
+    mos bleed_$i $x $bleed_y $bleed_w $bleed_l $bleed_unit 0
+    for {set k 0} {$k <= $bleed_unit} {incr k} {
+        set sx [strip_x $x $bleed_unit $bleed_l $k]
+        if {$k % 2} {
+            source_down $sx [expr {$bleed_y - 0.9}] [expr {$bleed_y - 1.9}]
+        } else {
+            via via2 $sx [expr {$bleed_y + ($role eq "A" ? 0.35 : -0.35)}]
+        }
+    }
+    for {set j 0} {$j < $bleed_unit} {incr j} {
+        via via2 [gate_x $x $bleed_unit $bleed_l $j] [expr {$bleed_y + $bleed_w / 2 + 0.22}]
+    }
+}
+set bleed_edge [expr {$bleed_half + $bleed_pitch / 2}]
+tap [expr {$axis - $bleed_edge}] [expr {$vss_x + 0.45}] [expr {$bleed_y - 1.9}]
+tap [expr {$axis - $bleed_edge}] [expr {$vss_x + 0.45}] [expr {$bleed_y + 1.9}]
+hwire metal3 [expr {$bleed_y + 0.35}] [expr {$axis - $bleed_half}] [expr {$axis + $bleed_half}]
+hwire metal3 [expr {$bleed_y - 0.35}] [expr {$axis - $bleed_half}] [expr {$axis + $bleed_half}]
+hwire metal3 [expr {$bleed_y + $bleed_w / 2 + 0.22}] $nb_x [expr {$axis + $bleed_half}]
+
+# ------------------------------------------------------------------------------
+# Cross-coupled tail and source resistors
+# ------------------------------------------------------------------------------
+
+mos tail $axis $tail_y $tail_w $tail_l $tail_nf 0
+set tail_half [expr {$tail_nf * ($tail_l + 0.38) / 2.0 + 0.15}]
+set tail_dummy [expr {$tail_half + 0.5 + ($tail_l + 0.38) / 2.0 + 0.15}]
+dummy tail_dummy_left  [expr {$axis - $tail_dummy}] $tail_y $tail_w $tail_l 1.9
+dummy tail_dummy_right [expr {$axis + $tail_dummy}] $tail_y $tail_w $tail_l 1.9
+for {set k 0} {$k <= $tail_nf} {incr k} {
+    set sx [strip_x $axis $tail_nf $tail_l $k]
+    if {$k % 2} {
+        source_down $sx [expr {$tail_y - 0.9}] [expr {$tail_y - 1.9}]
+    } else {
+        via via2 $sx [expr {$tail_y + 0.35}]
+    }
+}
+for {set j 0} {$j < $tail_nf} {incr j} {
+    via via2 [gate_x $axis $tail_nf $tail_l $j] [expr {$tail_y + $tail_w / 2 + 0.22}]
+}
+set tail_tap [expr {$tail_dummy + 1.15}]
+tap [expr {$axis - $tail_tap}] [expr {$axis + $tail_tap}] [expr {$tail_y - 1.9}]
+tap [expr {$axis - $tail_tap}] [expr {$axis + $tail_tap}] [expr {$tail_y + 1.9}]
+rect metal1 [expr {$axis + $tail_tap - 0.32}] [expr {$bleed_y + 1.75}] [expr {$axis + $tail_tap - 0.1}] [expr {$tail_y + 2.05}]
+hwire metal3 [expr {$tail_y + 0.35}] [strip_x $axis $tail_nf $tail_l 0] [strip_x $axis $tail_nf $tail_l $tail_nf]
+hwire metal3 [expr {$tail_y + $tail_w / 2 + 0.22}] $nb_x [gate_x $axis $tail_nf $tail_l [expr {$tail_nf - 1}]]
+
+set source_dx [expr {$tail_tap + 1.9}]
+set source_pad [expr {$source_l / 2 + 0.24}]
+resistor source_p [expr {$axis - $source_dx}] $tail_y $source_w $source_l
+resistor source_n [expr {$axis + $source_dx}] $tail_y $source_w $source_l
+set common_y [expr {$tail_y - $source_pad}]
+hwire metal3 $common_y [expr {$axis - $source_dx}] [expr {$axis + $source_dx}]
+via via2 [expr {$axis - $source_dx}] $common_y
+via via2 [expr {$axis + $source_dx}] $common_y
+vwire metal4 $axis $common_y [expr {$tail_y + 0.35}]
+via via3 $axis $common_y
+via via3 $axis [expr {$tail_y + 0.35}]
+
+vwire metal4 $nb_x 0.15 [expr {$tail_y + $tail_w / 2 + 0.22}]
+via via3 $nb_x [expr {$bleed_y + $bleed_w / 2 + 0.22}]
+via via3 $nb_x [expr {$tail_y + $tail_w / 2 + 0.22}]
+
+# ------------------------------------------------------------------------------
+# Cross-coupled pair and cascode, common centroid
+# ------------------------------------------------------------------------------
+
+# Cross pair side A is XMXP (drain TP, gate TN, source XP), side B is XMXN
+set gate_dy [expr {$cross_w / 2 + 0.22}]
+set pair_tap [expr {$cross_w / 2 + 0.9}]
+set cross_edge [expr {([llength $cross_pattern] - 1) / 2.0 * 1.4 + 0.4}]
+set units [unit_row cross $cross_pattern $cross_y $cross_w $cross_l 1.4 $pair_tap]
+set half [expr {($cross_l + 0.38) / 2.0}]
+foreach {role x} $units {
+    set a [expr {$role eq "A"}]
+    via via2 [expr {$x - $half}] [expr {$cross_y + ($a ? 0.3 : 0.9)}]
+    via via2 [expr {$x + $half}] [expr {$cross_y + ($a ? -0.9 : -0.3)}]
+    via via2 $x [expr {$cross_y + ($a ? $gate_dy : -$gate_dy)}]
+}
+tap [expr {$axis - $cross_edge - 0.6}] [expr {$vss_x + 0.45}] [expr {$cross_y - $pair_tap}]
+tap [expr {$axis - $cross_edge - 0.6}] [expr {$vss_x + 0.45}] [expr {$cross_y + $pair_tap}]
+set left  [expr {$axis - $cross_edge}]
+set right_edge [expr {$axis + $cross_edge}]
+hwire metal3 [expr {$cross_y + 0.3}]      $tp_x $right_edge
+hwire metal3 [expr {$cross_y - 0.9}]      $xp_x $right_edge
+hwire metal3 [expr {$cross_y + $gate_dy}] $left $tn_x
+hwire metal3 [expr {$cross_y + 0.9}]      $left $tn_x
+hwire metal3 [expr {$cross_y - 0.3}]      $left $xn_x
+hwire metal3 [expr {$cross_y - $gate_dy}] $tp_x $right_edge
+foreach {x y} [list $tp_x [expr {$cross_y + 0.3}] $tp_x [expr {$cross_y - $gate_dy}] \
+                   $tn_x [expr {$cross_y + 0.9}] $tn_x [expr {$cross_y + $gate_dy}]] {
+    via via3 $x $y
+}
+
+set source_top [expr {$tail_y + $source_pad}]
+vwire metal4 $xp_x $source_top [expr {$cross_y - 0.9}]
+vwire metal4 $xn_x $source_top [expr {$cross_y - 0.3}]
+hwire metal3 $source_top $xp_x [expr {$axis - $source_dx}]
+hwire metal3 $source_top [expr {$axis + $source_dx}] $xn_x
+via via2 [expr {$axis - $source_dx}] $source_top
+via via2 [expr {$axis + $source_dx}] $source_top
+foreach {x y} [list $xp_x $source_top $xn_x $source_top $xp_x [expr {$cross_y - 0.9}] $xn_x [expr {$cross_y - 0.3}]] {
+    via via3 $x $y
+}
+
+# Cascode side A is XMCP (drain TP, source SP), side B is XMCN, gates at VDD
+set units [unit_row cascode $cascode_pattern $cascode_y $cascode_w $cascode_l 1.4 $pair_tap]
+foreach {role x} $units {
+    set a [expr {$role eq "A"}]
+    via via2 [expr {$x - $half}] [expr {$cascode_y + ($a ? 0.3 : 0.9)}]
+    via via2 [expr {$x + $half}] [expr {$cascode_y + ($a ? -0.9 : -0.3)}]
+    via via2 $x [expr {$cascode_y + $gate_dy}]
+}
+set cascode_edge [expr {([llength $cascode_pattern] - 1) / 2.0 * 1.4 + 0.4}]
+tap [expr {$axis - $cascode_edge - 0.6}] [expr {$vss_x + 0.45}] [expr {$cascode_y - $pair_tap}]
+tap [expr {$axis - $cascode_edge - 0.6}] [expr {$vss_x + 0.45}] [expr {$cascode_y + $pair_tap}]
+hwire metal3 [expr {$cascode_y + 0.3}]      $tp_x [expr {$axis + $cascode_edge}]
+hwire metal3 [expr {$cascode_y - 0.9}]      [expr {$axis - $cascode_edge}] [expr {$axis + $cascode_edge}]
+hwire metal3 [expr {$cascode_y + 0.9}]      [expr {$axis - $cascode_edge}] $tn_x
+hwire metal3 [expr {$cascode_y - 0.3}]      [expr {$axis - $cascode_edge}] [expr {$axis + $cascode_edge}]
+hwire metal3 [expr {$cascode_y + $gate_dy}] [expr {$axis - $cascode_edge}] $vdd_x
+via via3 $tp_x [expr {$cascode_y + 0.3}]
+via via3 $tn_x [expr {$cascode_y + 0.9}]
+via via3 $vdd_x [expr {$cascode_y + $gate_dy}]
+
+vwire metal4 $sp_x 0.15 [expr {$cascode_y - 0.9}]
+vwire metal4 $sn_x 0.15 [expr {$cascode_y - 0.3}]
+via via3 $sp_x [expr {$bleed_y + 0.35}]
+via via3 $sn_x [expr {$bleed_y - 0.35}]
+via via3 $sp_x [expr {$cascode_y - 0.9}]
+via via3 $sn_x [expr {$cascode_y - 0.3}]
+
+# ------------------------------------------------------------------------------
+# Supply trunks
+# ------------------------------------------------------------------------------
+
+vwire metal4 $vss_x 0.15 $bus(VSS)
+via via3 $vss_x $bus(VSS)
+lappend reach(VSS) $vss_x
+foreach y [list [expr {$bleed_y - 1.9}] [expr {$bleed_y + 1.9}] \
+               [expr {$cross_y - $pair_tap}] [expr {$cross_y + $pair_tap}] \
+               [expr {$cascode_y - $pair_tap}] [expr {$cascode_y + $pair_tap}]] {
+    stack $vss_x $y
+}
+vwire metal4 $vdd_x [expr {$cascode_y + $gate_dy}] $bus(VDD)
+via via3 $vdd_x $bus(VDD)
+lappend reach(VDD) $vdd_x $right
+
+# ------------------------------------------------------------------------------
+# Bank switches, pull-downs and hold inverters
+# ------------------------------------------------------------------------------
+
+set device_tap [expr {$device_y - 2.9}]
+tap [expr {$axis - 15.5}] [expr {$axis + 15.5}] $device_tap
+tap [expr {$axis - 15.5}] [expr {$axis + 15.5}] [expr {$device_y + 2.9}]
+set x [expr {$axis + 15.2}]
+vwire metal4 $x $device_tap $bus(VSS)
+stack $x $device_tap
+stack $x [expr {$device_y + 2.9}]
+via via3 $x $bus(VSS)
+lappend reach(VSS) $x
+
+# Switches, bit 1 left of the axis and bit 0 right of it
+foreach bit {1 0} side {-1 1} {
+    set nf [lindex $switch_nf $bit]
+    set x [expr {$axis + $side * 3.5}]
+    mos switch_$bit $x $device_y 4.0 0.13 $nf
+    for {set k 0} {$k <= $nf} {incr k} {
+        via via2 [strip_x $x $nf 0.13 $k] [expr {$device_y + ($k % 2 ? -0.3 : 0.3)}]
+    }
+    for {set j 0} {$j < $nf} {incr j} {
+        via via2 [gate_x $x $nf 0.13 $j] [expr {$device_y + 2.22}]
+    }
+    set reach_p [expr {[strip_x $x $nf 0.13 0] - 0.6}]
+    set reach_n [expr {[strip_x $x $nf 0.13 $nf] + 0.6}]
+    set reach_g [expr {$side < 0 ? $reach_p - 0.7 : $reach_n + 0.7}]
+    hwire metal3 [expr {$device_y + 0.3}] $reach_p [strip_x $x $nf 0.13 $nf]
+    hwire metal3 [expr {$device_y - 0.3}] [strip_x $x $nf 0.13 0] $reach_n
+    hwire metal3 [expr {$device_y + 2.22}] $reach_g [gate_x $x $nf 0.13 [expr {$side < 0 ? $nf - 1 : 0}]]
+    drop $reach_p [expr {$device_y + 0.3}] S${bit}P
+    drop $reach_n [expr {$device_y - 0.3}] S${bit}N
+    drop $reach_g [expr {$device_y + 2.22}] B$bit
+}
+
+# Pull-downs and inverter NMOS, mirrored about the axis
+foreach {name offset net gate} {pull_0p -8 S0P B0  pull_1p -11 S1P B1  hold_1n -14 H1 B1
+                                pull_0n  8 S0N B0  pull_1n  11 S1N B1  hold_0n  14 H0 B0} {
+    set x [expr {$axis + $offset}]
+    set w [expr {[string match hold* $name] ? $hold_w : $pull_w}]
+    small sg13_lv_nmos $name $x $device_y $w
+    source_down [expr {$x + 0.255}] $device_y $device_tap
+    drop [expr {$x - 0.6}] $device_y $net
+    drop [expr {$x + 0.6}] [expr {$device_y + $w / 2 + 0.77}] $gate
+}
+
+# Inverter PMOS, each in its own well with a 1 um tap to VDD
+foreach {name offset net gate} {hold_1p -18 H1 B1  hold_0p 18 H0 B0} {
+    set x [expr {$axis + $offset}]
+    rect nwell [expr {$x - 1.9}] [expr {$device_y - 2.2}] [expr {$x + 1.9}] [expr {$device_y + 1.4}]
+    rect nsd [expr {$x - 1.55}] [expr {$device_y - 1.9}] [expr {$x + 1.1}] [expr {$device_y - 0.9}]
+    rect nsc [expr {$x - 1.45}] [expr {$device_y - 1.8}] [expr {$x + 1.0}] [expr {$device_y - 1.0}]
+    small sg13_lv_pmos $name $x $device_y $hold_w
+    rect metal2 [expr {$x + 0.155}] [expr {$device_y - 0.6}] [expr {$x + 0.355}] $device_y
+    rect metal3 [expr {$x + 0.105}] [expr {$device_y - 0.1}] [expr {$x + 1.4}] [expr {$device_y + 0.1}]
+    via via2 [expr {$x + 0.255}] $device_y
+    drop [expr {$x - 0.6}] $device_y $net
+    drop [expr {$x + 0.6}] [expr {$device_y + $hold_w / 2 + 0.77}] $gate
+    drop [expr {$x + 1.2}] $device_y VMID
+    stack [expr {$x - 1.2}] [expr {$device_y - 1.4}]
+    drop [expr {$x - 1.2}] [expr {$device_y - 1.4}] VDD
+}
+
+# ------------------------------------------------------------------------------
+# Hold resistors, each two segments in series
+# ------------------------------------------------------------------------------
+
+set pad [expr {$hold_r_l / 2 + 0.28}]
+foreach {bit side inner outer} {1 -1 22.0 23.5  0 -1 25.0 26.5  1 1 22.0 23.5  0 1 25.0 26.5} {
+    set suffix [expr {$side < 0 ? "P" : "N"}]
+    set xa [expr {$axis + $side * $inner}]
+    set xb [expr {$axis + $side * $outer}]
+    resistor hold_${bit}${suffix}_a $xa $resist_y $hold_r_w $hold_r_l
+    resistor hold_${bit}${suffix}_b $xb $resist_y $hold_r_w $hold_r_l
+    hwire metal3 [expr {$resist_y + $pad}] $xa $xb
+    via via2 $xa [expr {$resist_y + $pad}]
+    via via2 $xb [expr {$resist_y + $pad}]
+    foreach x [list $xa $xb] net [list S${bit}${suffix} H$bit] {
+        set y [expr {$resist_y - $pad}]
+        rect metal3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+        via via2 $x $y
+        drop $x $y $net
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Tank capacitors, fixed and bank, in a column each side
+# ------------------------------------------------------------------------------
+
+set column 34.0
+foreach side {-1 1} suffix {P N} top_x [list $tp_x $tn_x] {
+    set x [expr {$axis + $side * $column}]
+    set caps [list fixed $fixed_w 50.0 VSS 0.0 \
+                   bank1 [lindex $bank_w 1] 61.0 S1$suffix 3.0 \
+                   bank0 [lindex $bank_w 0] 69.5 S0$suffix 2.0]
+    foreach {name size y net dx} $caps {
+        place cap_cmim ${name}_$suffix $x $y w $size l $size
+        set plate_y [expr {$y - $size / 2 - 0.3}]
+        set column_x [expr {$x - $side * $dx}]
+        rect metal4 [expr {$column_x - 0.15}] [expr {$plate_y - 0.25}] [expr {$column_x + 0.15}] [expr {$plate_y + 0.25}]
+        via via4 $column_x $plate_y
+        vwire metal4 $column_x $plate_y $bus($net)
+        via via3 $column_x $bus($net)
+        lappend reach($net) $column_x
+    }
+
+    # Top plates join on TopMetal1, which steps down to the trunk beside the column
+    rect metal6 [expr {$x - 1.5}] 50.0 [expr {$x + 1.5}] 69.5
+    set edge [expr {$side < 0 ? 0.0 : $right}]
+    rect metal6 [expr {min($edge, $x)}] 49.0 [expr {max($edge, $x)}] 51.0
+    rect metal5 [expr {$top_x - 0.5}] 49.5 [expr {$top_x + 0.5}] 50.5
+    rect via5 [expr {$top_x - 0.31}] 49.69 [expr {$top_x + 0.31}] 50.31
+    via via4 $top_x 50.0
+    vwire metal4 $top_x [expr {$cross_y - $gate_dy}] 50.0
+}
+
+# ------------------------------------------------------------------------------
+# Buses and pins
+# ------------------------------------------------------------------------------
+
+lappend reach(B1) 0.0
+lappend reach(VMID) 0.0
+lappend reach(B0) $right
+foreach net $buses {
+    set xs [lsort -real $reach($net)]
+    hwire metal3 $bus($net) [lindex $xs 0] [lindex $xs end]
+}
+
+label_pin TP   metal6 0 49.0 1.0 51.0
+label_pin TN   metal6 [expr {$right - 1.0}] 49.0 $right 51.0
+label_pin SP   metal4 [expr {$sp_x - 0.15}] 0 [expr {$sp_x + 0.15}] 0.5
+label_pin SN   metal4 [expr {$sn_x - 0.15}] 0 [expr {$sn_x + 0.15}] 0.5
+label_pin NB   metal4 [expr {$nb_x - 0.15}] 0 [expr {$nb_x + 0.15}] 0.5
+label_pin VSS  metal4 [expr {$vss_x - 0.15}] 0 [expr {$vss_x + 0.15}] 0.5
+label_pin B1   metal3 0 [expr {$bus(B1) - 0.15}] 0.5 [expr {$bus(B1) + 0.15}]
+label_pin VMID metal3 0 [expr {$bus(VMID) - 0.15}] 0.5 [expr {$bus(VMID) + 0.15}]
+label_pin B0   metal3 [expr {$right - 0.5}] [expr {$bus(B0) - 0.15}] $right [expr {$bus(B0) + 0.15}]
+label_pin VDD  metal3 [expr {$right - 0.5}] [expr {$bus(VDD) - 0.15}] $right [expr {$bus(VDD) + 0.15}]
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+select top cell
+file mkdir build/layout
+gds write build/layout/tank_core.gds
+quit -noprompt
