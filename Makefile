@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CHANNEL := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim test pytest signoff stress review table layout pictures clean
+.PHONY: sim curves test pytest signoff runs review table layout pictures clean
 
 # ------------------------------------------------------------------------------
 # Channel at typical, figures and output plot
@@ -17,15 +17,19 @@ sim:
 	$(SIGNOFF) sim signoff/channel.toml typical --corner tt
 	$(PYTHON) -m quad.plot build/signoff/channel.sim.typical/spec/typical/tt build/plots/typical_outputs.png
 
+# Divider input against frequency for each code at tt, ss_hot and ff_cold, for the datasheet
+curves:
+	$(PYTHON) -m quad.curves --jobs 4
+
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: pytest signoff stress
+test: pytest signoff runs
 
-# Device voltage of every channel run, held below 1.5 V by the project
-stress:
-	$(PYTHON) -m quad.stress_check
+# Device voltage and settling of every sign-off run, held by the project
+runs:
+	$(PYTHON) -m quad.run_check
 
 pytest:
 	$(PYTHON) -m pytest -q tests
