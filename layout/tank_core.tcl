@@ -76,10 +76,11 @@ proc place {device name x y args} {
 
 # NMOS with its gate pads widened on metal2, which the generator draws below
 # minimum area. Without the bottom contacts its bounding box is off the channel centre.
-proc mos {name x y w l nf {bottom 1}} {
+proc mos {name x y w l nf {bottom 1} {bare 0}} {
     set shift [expr {$bottom ? 0.0 : 0.095}]
+    set strips [expr {$bare ? 0 : 100}]
     place sg13_lv_nmos $name $x [expr {$y + $shift}] w $w l $l nf $nf botc $bottom \
-        conn_gates [expr {$nf > 1 && $l < 0.3}]
+        conn_gates [expr {$nf > 1 && $l < 0.3}] viasrc $strips viadrn $strips
     set pad [expr {$w / 2 + 0.075}]
     for {set j 0} {$j < $nf} {incr j} {
         set gx [gate_x $x $nf $l $j]
@@ -134,6 +135,16 @@ proc small {device name x y w} {
     via via2 [expr {$x - 0.255}] $y
     rect metal3 [expr {$x - 0.95}] [expr {$y - 0.1}] [expr {$x - 0.105}] [expr {$y + 0.1}]
     rect metal3 [expr {$x - 0.15}] [expr {$gate_y + 0.45}] [expr {$x + 0.8}] [expr {$gate_y + 0.65}]
+}
+
+# Contact from a bare metal1 strip up to a metal3 track, its metal2 pad
+# turned toward the channel centre to keep clear of the gate pads
+proc rise {x row offset} {
+    set y [expr {$row + $offset}]
+    set inward [expr {$offset > 0 ? -1 : 1}]
+    rect metal2 [expr {$x - 0.1}] [expr {$y - $inward * 0.15}] [expr {$x + 0.1}] [expr {$y + $inward * 0.6}]
+    via via1 $x $y
+    via via2 $x $y
 }
 
 proc source_down {x y tap_y} {
@@ -201,7 +212,7 @@ proc unit_row {prefix pattern y w l pitch tap_offset} {
         if {$role eq "D"} {
             dummy ${prefix}_dummy_$i $x $y $w $l $tap_offset
         } else {
-            mos ${prefix}_$i $x $y $w $l 1
+            mos ${prefix}_$i $x $y $w $l 1 1 1
             lappend units $role $x
         }
     }
@@ -296,35 +307,41 @@ set pair_tap [expr {$cross_w / 2 + 0.9}]
 set cross_edge [expr {([llength $cross_pattern] - 1) / 2.0 * 1.4 + 0.4}]
 set units [unit_row cross $cross_pattern $cross_y $cross_w $cross_l 1.4 $pair_tap]
 set half [expr {($cross_l + 0.38) / 2.0}]
+
+# Tracks keep the two tank nodes apart and each next to its own side's source
+set drain_a   1.6
+set source_a  0.55
+set source_b -0.55
+set drain_b  -1.6
 foreach {role x} $units {
     set a [expr {$role eq "A"}]
-    via via2 [expr {$x - $half}] [expr {$cross_y + ($a ? 0.3 : 0.9)}]
-    via via2 [expr {$x + $half}] [expr {$cross_y + ($a ? -0.9 : -0.3)}]
-    via via2 $x [expr {$cross_y + ($a ? $gate_dy : -$gate_dy)}]
+    rise [expr {$x - $half}] $cross_y [expr {$a ? $drain_a : $drain_b}]
+    rise [expr {$x + $half}] $cross_y [expr {$a ? $source_a : $source_b}]
+    via via2 $x [expr {$cross_y + ($a ? -$gate_dy : $gate_dy)}]
 }
 tap [expr {$axis - $cross_edge - 0.6}] [expr {$vss_x + 0.45}] [expr {$cross_y - $pair_tap}]
 tap [expr {$axis - $cross_edge - 0.6}] [expr {$vss_x + 0.45}] [expr {$cross_y + $pair_tap}]
 set left  [expr {$axis - $cross_edge}]
 set right_edge [expr {$axis + $cross_edge}]
-hwire metal3 [expr {$cross_y + 0.3}]      $tp_x $right_edge
-hwire metal3 [expr {$cross_y - 0.9}]      $xp_x $right_edge
-hwire metal3 [expr {$cross_y + $gate_dy}] $left $tn_x
-hwire metal3 [expr {$cross_y + 0.9}]      $left $tn_x
-hwire metal3 [expr {$cross_y - 0.3}]      $left $xn_x
-hwire metal3 [expr {$cross_y - $gate_dy}] $tp_x $right_edge
-foreach {x y} [list $tp_x [expr {$cross_y + 0.3}] $tp_x [expr {$cross_y - $gate_dy}] \
-                   $tn_x [expr {$cross_y + 0.9}] $tn_x [expr {$cross_y + $gate_dy}]] {
+hwire metal3 [expr {$cross_y + $gate_dy}]   $tp_x $right_edge
+hwire metal3 [expr {$cross_y + $drain_a}]   $tp_x $right_edge
+hwire metal3 [expr {$cross_y + $source_a}]  $xp_x $right_edge
+hwire metal3 [expr {$cross_y + $source_b}]  $left $xn_x
+hwire metal3 [expr {$cross_y + $drain_b}]   $left $tn_x
+hwire metal3 [expr {$cross_y - $gate_dy}]   $left $tn_x
+foreach {x y} [list $tp_x [expr {$cross_y + $drain_a}] $tp_x [expr {$cross_y + $gate_dy}] \
+                   $tn_x [expr {$cross_y + $drain_b}] $tn_x [expr {$cross_y - $gate_dy}]] {
     via via3 $x $y
 }
 
 set source_top [expr {$tail_y + $source_pad}]
-vwire metal4 $xp_x $source_top [expr {$cross_y - 0.9}]
-vwire metal4 $xn_x $source_top [expr {$cross_y - 0.3}]
+vwire metal4 $xp_x $source_top [expr {$cross_y + $source_a}]
+vwire metal4 $xn_x $source_top [expr {$cross_y + $source_b}]
 hwire metal3 $source_top $xp_x [expr {$axis - $source_dx}]
 hwire metal3 $source_top [expr {$axis + $source_dx}] $xn_x
 via via2 [expr {$axis - $source_dx}] $source_top
 via via2 [expr {$axis + $source_dx}] $source_top
-foreach {x y} [list $xp_x $source_top $xn_x $source_top $xp_x [expr {$cross_y - 0.9}] $xn_x [expr {$cross_y - 0.3}]] {
+foreach {x y} [list $xp_x $source_top $xn_x $source_top $xp_x [expr {$cross_y + $source_a}] $xn_x [expr {$cross_y + $source_b}]] {
     via via3 $x $y
 }
 
@@ -332,28 +349,34 @@ foreach {x y} [list $xp_x $source_top $xn_x $source_top $xp_x [expr {$cross_y - 
 set units [unit_row cascode $cascode_pattern $cascode_y $cascode_w $cascode_l 1.4 $pair_tap]
 foreach {role x} $units {
     set a [expr {$role eq "A"}]
-    via via2 [expr {$x - $half}] [expr {$cascode_y + ($a ? 0.3 : 0.9)}]
-    via via2 [expr {$x + $half}] [expr {$cascode_y + ($a ? -0.9 : -0.3)}]
-    via via2 $x [expr {$cascode_y + $gate_dy}]
+    rise [expr {$x - $half}] $cascode_y [expr {$a ? $drain_a : $drain_b}]
+    rise [expr {$x + $half}] $cascode_y [expr {$a ? $source_a : $source_b}]
+    rect metal2 [expr {$x - 0.1}] [expr {$cascode_y + $gate_dy}] [expr {$x + 0.1}] [expr {$cascode_y + $pair_tap}]
+    via via2 $x [expr {$cascode_y + $pair_tap - 0.2}]
 }
 set cascode_edge [expr {([llength $cascode_pattern] - 1) / 2.0 * 1.4 + 0.4}]
-tap [expr {$axis - $cascode_edge - 0.6}] [expr {$vss_x + 0.45}] [expr {$cascode_y - $pair_tap}]
-tap [expr {$axis - $cascode_edge - 0.6}] [expr {$vss_x + 0.45}] [expr {$cascode_y + $pair_tap}]
-hwire metal3 [expr {$cascode_y + 0.3}]      $tp_x [expr {$axis + $cascode_edge}]
-hwire metal3 [expr {$cascode_y - 0.9}]      [expr {$axis - $cascode_edge}] [expr {$axis + $cascode_edge}]
-hwire metal3 [expr {$cascode_y + 0.9}]      [expr {$axis - $cascode_edge}] $tn_x
-hwire metal3 [expr {$cascode_y - 0.3}]      [expr {$axis - $cascode_edge}] [expr {$axis + $cascode_edge}]
-hwire metal3 [expr {$cascode_y + $gate_dy}] [expr {$axis - $cascode_edge}] $vdd_x
-via via3 $tp_x [expr {$cascode_y + 0.3}]
-via via3 $tn_x [expr {$cascode_y + 0.9}]
-via via3 $vdd_x [expr {$cascode_y + $gate_dy}]
+set left       [expr {$axis - $cascode_edge}]
+set right_edge [expr {$axis + $cascode_edge}]
+tap [expr {$left - 0.6}] [expr {$vss_x + 0.45}] [expr {$cascode_y - $pair_tap}]
+tap [expr {$left - 0.6}] [expr {$vss_x + 0.45}] [expr {$cascode_y + $pair_tap}]
+# The VDD gate bus runs over the tap, well clear of the TP track, so that
+# both tank nodes see the same wiring capacitance
+set vdd_y [expr {$cascode_y + $pair_tap - 0.2}]
+hwire metal3 $vdd_y $left $vdd_x
+hwire metal3 [expr {$cascode_y + $drain_a}]  $tp_x $right_edge
+hwire metal3 [expr {$cascode_y + $source_a}] $left $right_edge
+hwire metal3 [expr {$cascode_y + $source_b}] $left $right_edge
+hwire metal3 [expr {$cascode_y + $drain_b}]  $left $tn_x
+via via3 $tp_x [expr {$cascode_y + $drain_a}]
+via via3 $tn_x [expr {$cascode_y + $drain_b}]
+via via3 $vdd_x $vdd_y
 
-vwire metal4 $sp_x 0.15 [expr {$cascode_y - 0.9}]
-vwire metal4 $sn_x 0.15 [expr {$cascode_y - 0.3}]
+vwire metal4 $sp_x 0.15 [expr {$cascode_y + $source_a}]
+vwire metal4 $sn_x 0.15 [expr {$cascode_y + $source_b}]
 via via3 $sp_x [expr {$bleed_y + 0.35}]
 via via3 $sn_x [expr {$bleed_y - 0.35}]
-via via3 $sp_x [expr {$cascode_y - 0.9}]
-via via3 $sn_x [expr {$cascode_y - 0.3}]
+via via3 $sp_x [expr {$cascode_y + $source_a}]
+via via3 $sn_x [expr {$cascode_y + $source_b}]
 
 # ------------------------------------------------------------------------------
 # Supply trunks
@@ -367,7 +390,7 @@ foreach y [list [expr {$bleed_y - 1.9}] [expr {$bleed_y + 1.9}] \
                [expr {$cascode_y - $pair_tap}] [expr {$cascode_y + $pair_tap}]] {
     stack $vss_x $y
 }
-vwire metal4 $vdd_x [expr {$cascode_y + $gate_dy}] $bus(VDD)
+vwire metal4 $vdd_x $vdd_y $bus(VDD)
 via via3 $vdd_x $bus(VDD)
 lappend reach(VDD) $vdd_x $right
 

@@ -1,0 +1,57 @@
+katydid-quad tank bench
+* ==============================================================================
+* tank.sp    Drawn tank core ringing after a kick, no input
+* ==============================================================================
+
+.include $ROOT/cells/inductor_ct.spice
+.include $ROOT/cells/divider.spice
+.include $ROOT/cells/bias.spice
+
+.param code=0
+.param kick=10n
+.param tstop={kick+12.2n}
+.csparam tstop_cs={tstop}
+.csparam kick_cs={kick}
+.csparam vdd_cs={vdd}
+.option method=gear reltol=1e-4
+
+* supply, bias and bank code
+VDD   VDD 0 {vdd}
+IBIAS VDD IBIAS 100u
+VB1   B1 0 {vdd*floor(code/2)}
+VB0   B0 0 {vdd*(code-2*floor(code/2))}
+
+* tank core with its coil and the divider as its load, cascode sources undriven
+XTK  SP SN TANKP TANKN B1 B0 NB VMID VDD 0 tank_core
+XLT  TANKP TANKN VDD inductor_ct ldiff=5n
+XDIV TANKP TANKN IP IN QP QN NB VCLK VDD 0 divider
+XBI  IBIAS NB VGM VCG VCLK VMID VDD 0 bias
+
+* wire loads of the channel outside the drawn cells
+CWTP TANKP 0 6f      ; wire estimate, 50 um of Metal5 from tank to divider at 0.12 fF/um
+CWTN TANKN 0 6f
+CWIP IP 0 5f         ; wire estimate, 40 um of Metal3 from divider to slice at 0.12 fF/um
+CWIN IN 0 5f
+CWQP QP 0 5f
+CWQN QN 0 5f
+CWNB NB 0 400f       ; wire estimate, 3 mm bias line along the TopMetal2 pair at 0.13 fF/um
+
+* symmetry breaker, stands in for noise in the divider
+IKICK 0 IP PULSE(0 20u 0.3n 20p 20p 100p 1)
+
+* A divider can rest exactly balanced, which is metastable. The static 5 uA
+* into one latch output stands in for mismatch.
+IOFF  0 IP 5u
+
+* 100 mV differential kick, 20 fC into each tank node
+IKP 0 TANKP PULSE(0 1m {kick} 5p 5p 15p 1)
+IKN TANKN 0 PULSE(0 1m {kick} 5p 5p 15p 1)
+
+.control
+set num_threads=1
+tran 4p $&tstop_cs 0 2p
+write waves.raw v(tankp) v(tankn)
+echo "t_kick $&kick_cs" > params.txt
+echo "vdd $&vdd_cs" >> params.txt
+.endc
+.end
