@@ -6,7 +6,7 @@
 # Sizes, in um
 # ------------------------------------------------------------------------------
 
-set cascode_w     4.0     ;# per finger, 24 fingers a side
+set cascode_w     4.0     ;# per finger, 24 fingers a side in units of 2
 set cascode_l     0.13
 set cross_w       4.0     ;# per finger, 6 fingers a side
 set cross_l       0.13
@@ -27,7 +27,7 @@ set hold_r_w      0.5
 set hold_r_l      19.0    ;# two in series a side
 
 # Unit orders, A and B being the P and N sides
-set cascode_pattern [concat D [lrepeat 6 A B B A A B B A] D]
+set cascode_pattern [concat D [lrepeat 6 A B B A] D]
 set cross_pattern   {D A B B A A B B A A B B A D}
 set bleed_pattern   {D A B B A A B B A A B B A A B B A D}
 
@@ -201,8 +201,8 @@ proc drop {x y net} {
     lappend ::reach($net) $x
 }
 
-# Row of single-finger units in a common-centroid order
-proc unit_row {prefix pattern y w l pitch tap_offset} {
+# Row of units in a common-centroid order, dummies of one finger at the ends
+proc unit_row {prefix pattern y w l pitch tap_offset {nf 1}} {
     global axis
     set count [llength $pattern]
     set units {}
@@ -212,7 +212,7 @@ proc unit_row {prefix pattern y w l pitch tap_offset} {
         if {$role eq "D"} {
             dummy ${prefix}_dummy_$i $x $y $w $l $tap_offset
         } else {
-            mos ${prefix}_$i $x $y $w $l 1 1 1
+            mos ${prefix}_$i $x $y $w $l $nf 1 1
             lappend units $role $x
         }
     }
@@ -345,16 +345,23 @@ foreach {x y} [list $xp_x $source_top $xn_x $source_top $xp_x [expr {$cross_y + 
     via via3 $x $y
 }
 
-# Cascode side A is XMCP (drain TP, source SP), side B is XMCN, gates at VDD
-set units [unit_row cascode $cascode_pattern $cascode_y $cascode_w $cascode_l 1.4 $pair_tap]
+# Cascode side A is XMCP (drain TP, source SP), side B is XMCN, gates at VDD.
+# Each unit is two fingers around one shared drain, so the tank node carries
+# no more drain junction than the multi-finger device of the schematic.
+set pitch [expr {2 * ($cascode_l + 0.38) + 0.8}]
+set units [unit_row cascode $cascode_pattern $cascode_y $cascode_w $cascode_l $pitch $pair_tap 2]
+set finger [expr {$cascode_l + 0.38}]
 foreach {role x} $units {
     set a [expr {$role eq "A"}]
-    rise [expr {$x - $half}] $cascode_y [expr {$a ? $drain_a : $drain_b}]
-    rise [expr {$x + $half}] $cascode_y [expr {$a ? $source_a : $source_b}]
-    rect metal2 [expr {$x - 0.1}] [expr {$cascode_y + $gate_dy}] [expr {$x + 0.1}] [expr {$cascode_y + $pair_tap}]
-    via via2 $x [expr {$cascode_y + $pair_tap - 0.2}]
+    rise $x $cascode_y [expr {$a ? $drain_a : $drain_b}]
+    rise [expr {$x - $finger}] $cascode_y [expr {$a ? $source_a : $source_b}]
+    rise [expr {$x + $finger}] $cascode_y [expr {$a ? $source_a : $source_b}]
+    foreach gate [list [expr {$x - $finger / 2}] [expr {$x + $finger / 2}]] {
+        rect metal2 [expr {$gate - 0.1}] [expr {$cascode_y + $gate_dy}] [expr {$gate + 0.1}] [expr {$cascode_y + $pair_tap}]
+        via via2 $gate [expr {$cascode_y + $pair_tap - 0.2}]
+    }
 }
-set cascode_edge [expr {([llength $cascode_pattern] - 1) / 2.0 * 1.4 + 0.4}]
+set cascode_edge [expr {([llength $cascode_pattern] - 1) / 2.0 * $pitch + 0.4}]
 set left       [expr {$axis - $cascode_edge}]
 set right_edge [expr {$axis + $cascode_edge}]
 tap [expr {$left - 0.6}] [expr {$vss_x + 0.45}] [expr {$cascode_y - $pair_tap}]
