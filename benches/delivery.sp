@@ -22,8 +22,10 @@ katydid-quad delivery bench
 * supply from a 1 ns ramp, bias and bank code
 VDD   VDD 0 PWL(0 0 {ramp} {vdd})
 IBIAS VDD IBIAS 100u
-VB1   B1 0 PWL(0 0 {ramp} {vdd*floor(code/2)})
-VB0   B0 0 PWL(0 0 {ramp} {vdd*(code-2*floor(code/2))})
+VB1   DB1 0 PWL(0 0 {ramp} {vdd*floor(code/2)})
+VB0   DB0 0 PWL(0 0 {ramp} {vdd*(code-2*floor(code/2))})
+RB1   DB1 B1 1k          ; bank bit driver
+RB0   DB0 B0 1k
 
 * delivery path, the divider as the tank load
 XSRC INP INN clock_source fin={fin}

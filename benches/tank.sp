@@ -9,17 +9,21 @@ katydid-quad tank bench
 
 .param code=0
 .param kick=10n
-.param tstop={kick+12.2n}
+.param tstop={kick+12n}
 .csparam tstop_cs={tstop}
 .csparam kick_cs={kick}
 .csparam vdd_cs={vdd}
 .option method=gear reltol=1e-4
 
 * supply, bias and bank code
+* The bank bits come from a 1 kohm driver. Driven ideally, the switch gates
+* stopped the transient at its last point (timestep too small on vb0).
 VDD   VDD 0 {vdd}
 IBIAS VDD IBIAS 100u
-VB1   B1 0 {vdd*floor(code/2)}
-VB0   B0 0 {vdd*(code-2*floor(code/2))}
+VB1   DB1 0 {vdd*floor(code/2)}
+VB0   DB0 0 {vdd*(code-2*floor(code/2))}
+RB1   DB1 B1 1k
+RB0   DB0 B0 1k
 
 * tank core with its coil and the divider as its load, cascode sources undriven
 XTK  SP SN TANKP TANKN B1 B0 NB VMID VDD 0 tank_core
