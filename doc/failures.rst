@@ -149,3 +149,68 @@ in the cells.
    mean differential output of the master latch, which moved by 3.9 mV sigma
    over three seeds (``signoff sim signoff/channel.toml mismatch --corner
    ss_cold --samples 3``).
+
+5.4 Tank bench stopped at its last point
+   With the bank bits driven by ideal sources, 13 of the 16 tank runs ended in
+   a timestep too small at their last time point, on the branch of the bit
+   source (``signoff run signoff/core.toml``). Ending the run 0.1 ns later
+   moved the failure with it. The drawn-core benches now drive the bits
+   through 1 kohm, and the runs complete.
+
+6. Layout
+---------
+
+6.1 Poly resistors missing from the extraction
+   Magic writes rppd without EXTBlock (111/0), and the first gm_driver GDS
+   showed no rppd at all in LVS (0 in the layout, 4 in the schematic).
+   ``layout/extblock.py`` now draws EXTBlock over each resistor's poly, grown
+   by 0.18 um, after Magic writes the GDS.
+
+6.2 Generator pads below minimum metal2 area
+   The kit's MOS generator puts a 0.2 by 0.29 um metal2 pad on every gate
+   contact, and a 0.5 um rppd gets a 0.36 by 0.37 um pad, both under the
+   0.144 um2 of M2.d (124 violations on the first gm_driver). The scripts
+   lengthen each such pad outward.
+
+6.3 Tap contacts at the end of the diffusion
+   A psubdiffcont strip painted to its own end got its last contact at the
+   diffusion edge (Cnt.c, Cnt.g2). The tap diffusion now runs 0.1 um past the
+   contact strip at both ends.
+
+6.4 Bias line shorted to ground through the gate strap
+   With ``conn_gates`` on the l = 0.5 um bleed and tail units, the generator
+   drew a metal2 bar over the bottom gate contacts, and the sources dropping
+   on metal2 to the tap crossed it, so NB and VSS were one net. The gate bar is
+   now used only on l = 0.13 um multi-finger devices, and the bleeds and the
+   tail have gate contacts on top only.
+
+6.5 Gate via of a narrow finger
+   On the 0.5 um hold inverter devices the generator's gate via pad lies
+   0.11 um from the source and drain strips (M2.b). These devices are drawn
+   with ``viagate 0``, and the gate is taken up through a via 0.55 um higher.
+
+6.6 Tank nodes coupled along the cascode row
+   The first tank_core ran the TP, TN, SP and SN tracks 0.3 um apart along the
+   70 um cascode row, which gave 16 fF from TN to TP and 16 fF from SN to TP
+   in the extraction. The delivery bench gave 0.42 Vpp at tt, code 0, edge 0
+   against 1.58 Vpp with the schematics. The tracks are now ordered TP, SP,
+   SN, TN at 0.75 um spacing, each cross-coupled gate is taken on the side of
+   its own tank track, and the VDD gate bus runs over the tap, which leaves
+   2.8 fF from TN to TP and equal loads on both tank nodes.
+
+6.7 Drain junction of single-finger cascode units
+   The cascode was first drawn as 48 single-finger units, each with its own
+   drain diffusion, so every tank node carried about twice the drain junction
+   of the 24-finger device in the schematic. Each cascode unit is now two
+   fingers around one shared drain. The delivery bench at tt, code 0, edge 0
+   went from 0.58 to 0.72 Vpp.
+
+6.8 Tank centre below the band after extraction
+   The fixed MIM was sized with a 12 fF wire estimate on each tank node. The
+   extracted core puts about 46 fF of wiring on each tank node, and the
+   cross-coupled units still add drain junction, so the tank centre falls
+   below the band and ``drive_input`` misses at every corner but ff_cold
+   (0.42 Vpp at ss_hot, code 0, edge 0, against 0.95 Vpp with the schematic
+   cells). With the fixed MIM reduced to 9.2 um square a side the same run gave
+   0.76 Vpp, and 1.07 Vpp at code 3, edge 1. The fixed MIM must be sized again
+   against the extracted core.

@@ -20,7 +20,8 @@ set source_w      2.0
 set source_l      5.4
 set fixed_w       10.8
 set bank_w        {4.5 6.3}
-set switch_nf     {2 4}   ;# 4 um fingers
+set switch_w      4.0     ;# per finger
+set switch_nf     {2 4}
 set pull_w        1.0
 set hold_w        0.5
 set hold_r_w      0.5
@@ -34,7 +35,6 @@ set bleed_pattern   {D A B B A A B B A A B B A A B B A D}
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-
 
 proc um {value} { return [format %.3fum $value] }
 
@@ -157,7 +157,6 @@ proc label_pin {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make
 }
-
 
 load tank_core -quiet
 select top cell
@@ -419,22 +418,23 @@ lappend reach(VSS) $x
 foreach bit {1 0} side {-1 1} {
     set nf [lindex $switch_nf $bit]
     set x [expr {$axis + $side * 3.5}]
-    mos switch_$bit $x $device_y 4.0 0.13 $nf
+    set gate_y [expr {$device_y + $switch_w / 2 + 0.22}]
+    mos switch_$bit $x $device_y $switch_w 0.13 $nf
     for {set k 0} {$k <= $nf} {incr k} {
         via via2 [strip_x $x $nf 0.13 $k] [expr {$device_y + ($k % 2 ? -0.3 : 0.3)}]
     }
     for {set j 0} {$j < $nf} {incr j} {
-        via via2 [gate_x $x $nf 0.13 $j] [expr {$device_y + 2.22}]
+        via via2 [gate_x $x $nf 0.13 $j] $gate_y
     }
     set reach_p [expr {[strip_x $x $nf 0.13 0] - 0.6}]
     set reach_n [expr {[strip_x $x $nf 0.13 $nf] + 0.6}]
     set reach_g [expr {$side < 0 ? $reach_p - 0.7 : $reach_n + 0.7}]
     hwire metal3 [expr {$device_y + 0.3}] $reach_p [strip_x $x $nf 0.13 $nf]
     hwire metal3 [expr {$device_y - 0.3}] [strip_x $x $nf 0.13 0] $reach_n
-    hwire metal3 [expr {$device_y + 2.22}] $reach_g [gate_x $x $nf 0.13 [expr {$side < 0 ? $nf - 1 : 0}]]
+    hwire metal3 $gate_y $reach_g [gate_x $x $nf 0.13 [expr {$side < 0 ? $nf - 1 : 0}]]
     drop $reach_p [expr {$device_y + 0.3}] S${bit}P
     drop $reach_n [expr {$device_y - 0.3}] S${bit}N
-    drop $reach_g [expr {$device_y + 2.22}] B$bit
+    drop $reach_g $gate_y B$bit
 }
 
 # Pull-downs and inverter NMOS, mirrored about the axis
