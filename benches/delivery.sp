@@ -8,6 +8,7 @@ katydid-quad delivery bench
 .include $ROOT/cells/inductor_ct.spice
 .include $ROOT/cells/divider.spice
 .include $ROOT/cells/bias.spice
+.include $ROOT/cells/bias_far.spice
 .include $ROOT/benches/fixture.spice
 
 .param code=0 edge=0
@@ -29,13 +30,14 @@ RB0   DB0 B0 1k
 
 * delivery path, the divider as the tank load
 XSRC INP INN clock_source fin={fin}
-XRX  INP INN RXP RXN NB VCG VDD 0 receiver
-XGM  RXP RXN LAP LAN NB VGM VDD 0 gm_driver
+XRX  INP INN RXP RXN NBN VCG VDD 0 receiver
+XGM  RXP RXN LAP LAN NBG VGM VDD 0 gm_driver
 XLN  LAP LAN LBP LBN 0 line_tm2
 XTK  LBP LBN TANKP TANKN B1 B0 NB VMID VDD 0 tank_core
-XLT  TANKP TANKN VDD inductor_ct ldiff=5n
+XLT  TANKP TANKN VDD inductor_ct ldiff=7n
 XDIV TANKP TANKN IP IN QP QN NB VCLK VDD 0 divider
-XBI  IBIAS NB VGM VCG VCLK VMID VDD 0 bias
+XBI  IBIAS NBN NBG VGM VCG NB VDD 0 bias
+XBF  NB VCLK VMID VP VDD 0 bias_far
 
 * wire loads of the channel outside the drawn cells
 CWTP TANKP 0 6f      ; wire estimate, 50 um of Metal5 from tank to divider at 0.12 fF/um
@@ -44,7 +46,7 @@ CWIP IP 0 5f         ; wire estimate, 40 um of Metal3 from divider to slice at 0
 CWIN IN 0 5f
 CWQP QP 0 5f
 CWQN QN 0 5f
-CWNB NB 0 400f       ; wire estimate, 3 mm bias line along the TopMetal2 pair at 0.13 fF/um
+CWNB NB 0 390f       ; wire estimate, 3 mm current line to the far-end diode at 0.13 fF/um
 
 * symmetry breaker, stands in for noise in the divider
 IKICK 0 IP PULSE(0 20u 1.5n 20p 20p 100p 1)

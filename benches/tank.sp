@@ -6,6 +6,7 @@ katydid-quad tank bench
 .include $ROOT/cells/inductor_ct.spice
 .include $ROOT/cells/divider.spice
 .include $ROOT/cells/bias.spice
+.include $ROOT/cells/bias_far.spice
 
 .param code=0
 .param kick=10n
@@ -27,9 +28,10 @@ RB0   DB0 B0 1k
 
 * tank core with its coil and the divider as its load, cascode sources undriven
 XTK  SP SN TANKP TANKN B1 B0 NB VMID VDD 0 tank_core
-XLT  TANKP TANKN VDD inductor_ct ldiff=5n
+XLT  TANKP TANKN VDD inductor_ct ldiff=7n
 XDIV TANKP TANKN IP IN QP QN NB VCLK VDD 0 divider
-XBI  IBIAS NB VGM VCG VCLK VMID VDD 0 bias
+XBI  IBIAS NBN NBG VGM VCG NB VDD 0 bias
+XBF  NB VCLK VMID VP VDD 0 bias_far
 
 * wire loads of the channel outside the drawn cells
 CWTP TANKP 0 6f      ; wire estimate, 50 um of Metal5 from tank to divider at 0.12 fF/um
@@ -38,7 +40,7 @@ CWIP IP 0 5f         ; wire estimate, 40 um of Metal3 from divider to slice at 0
 CWIN IN 0 5f
 CWQP QP 0 5f
 CWQN QN 0 5f
-CWNB NB 0 400f       ; wire estimate, 3 mm bias line along the TopMetal2 pair at 0.13 fF/um
+CWNB NB 0 390f       ; wire estimate, 3 mm current line to the far-end diode at 0.13 fF/um
 
 * symmetry breaker, stands in for noise in the divider
 IKICK 0 IP PULSE(0 20u 0.3n 20p 20p 100p 1)

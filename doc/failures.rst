@@ -157,39 +157,110 @@ in the cells.
    moved the failure with it. The drawn-core benches now drive the bits
    through 1 kohm, and the runs complete.
 
-6. Layout
+6. Far end and bias, second cut
+-------------------------------
+
+6.1 Bias nodes limited by slew after the supply ramp
+   The first current-fed bias took its PMOS feeder (PD) from a 100 uA
+   mirror and loaded it with about 270 um of l=0.5 um PMOS gates. NB still
+   moved 24 mV, VGM 52 mV and VCLK 110 mV between 6 ns and the end of a
+   17 ns delivery transient at tt, because 100 to 200 uA had to charge
+   several pF of tail gates, and VGM and VCLK came from replicas of several
+   kohm output resistance that also charged the AC-coupled gates. The feeder
+   now runs at 400 uA with l=0.3 um PMOS, each end has a 400 uA diode, and
+   the VGM, VCG and VCLK replicas run at a quarter to the full device
+   current (``review/bias_settling.sp``).
+
+6.2 Bank hold nodes and VMID relaxing for 10 ns
+   With a 0.5 um hold PMOS and 20 kohm rppd the off bank switch nodes, and
+   VMID with them, relaxed with a time constant near 4 ns after the ramp.
+   The hold PMOS is now 2 um wide, the switch-node rppd 10 kohm and the VMID
+   divider 7.9 kohm a side.
+
+6.3 Cross-coupled cascode gates loaded the tank
+   Capacitive cross-coupling of the cascode gates brought the cascode input
+   resistance to 53 to 70 ohm, but the unboosted tank impedance fell from
+   1.55 kohm to 1.05 kohm and the line's current transfer at 3f rose to 1.6
+   to 1.8, since the line is about a quarter wave long at 3f and was then
+   ended well below its odd-mode impedance. The divider input fell to
+   0.69 Vpp at ss_hot and HD3 reached -35.8 dBc at ff_cold (delivery
+   transient). The cascode gates stay at VDD.
+
+6.4 Cascode input resistance follows the tank
+   The delivery AC run gave line transfers that moved with every change of
+   tank tuning. The cascode's intrinsic gain is only 10 to 20, so its input
+   resistance is 1/gm plus the tank impedance over gm ro. The transfer is
+   therefore judged from the delivery transient and not from the AC run.
+
+6.5 Mirror currents 15% low at the slow corners
+   The gm tail carried 0.68 mA at ss_cold and 0.92 mA at ff_cold for a
+   0.9 mA design (delivery AC operating point). The tail ran at 0.2 V of Vds
+   against a diode at 0.5 V with l=0.5 um units, and the feeder NMOS ran at
+   0.33 V (ss_cold) to 0.77 V (ff_cold) against its diode. The gm tail now
+   mirrors from its own diode of 4 um units whose drain sits 0.22 V below
+   the gate through rppd, and the feeder NMOS has l=1 um. The tail then
+   carries 0.77 mA at ss_cold, 0.94 mA at tt and 1.05 mA at ff_cold for a
+   0.85 mA design. The remaining spread comes from the feeder's supply
+   dependence and is left in, because the amplitude window is met with it.
+
+6.6 HD3 from the boost pair's on device in triode
+   With a 24 um pair (gm/Id near 14) the on device's Vds fell to 16 mV at
+   the tank peak and HD3 reached -37.4 dBc at ff_cold, code 0, edge 0
+   (delivery transient). The pair is now 8 um (gm/Id near 10), whose larger
+   Vgs keeps the device out of deep triode.
+
+6.7 VCLK replica of the wrong finger width
+   A quarter-size VCLK replica drawn as one 5 um finger gave 0.67 V at tt
+   against 0.77 V from the earlier 1 um replica, which had set the divider's
+   clock bias. The replica now keeps 1 um fingers (twenty of them).
+
+6.8 Replica PMOS in triode at ss_cold
+   VGM sits near 0.89 V on a 1.08 V supply at ss_cold, so its PMOS source
+   has about 0.19 V and carries 75% of its current. The tail allowance
+   resistor was raised to 1.55 kohm, which keeps the gm tail 67 mV above
+   saturation at ss_cold (``review/tank_headroom.sp``).
+
+6.9 Divider residue on the 7 nH tank
+   With the input stopped, the ring bench at ss_cold shows 9.6 to 15.5 mVpp
+   at 6.11 GHz on the tank, twice the divider's free-running frequency, and
+   the same level before the kick (12.0 mVpp with the 5 nH tank). The
+   larger inductance passes more of the divider's drive above the band. The
+   row (20 mVpp) is met, and the 10 mVpp share planned for the divider
+   needs the divider's keep-out.
+
+7. Layout
 ---------
 
-6.1 Poly resistors missing from the extraction
+7.1 Poly resistors missing from the extraction
    Magic writes rppd without EXTBlock (111/0), and the first gm_driver GDS
    showed no rppd at all in LVS (0 in the layout, 4 in the schematic).
    ``layout/extblock.py`` now draws EXTBlock over each resistor's poly, grown
    by 0.18 um, after Magic writes the GDS.
 
-6.2 Generator pads below minimum metal2 area
+7.2 Generator pads below minimum metal2 area
    The kit's MOS generator puts a 0.2 by 0.29 um metal2 pad on every gate
    contact, and a 0.5 um rppd gets a 0.36 by 0.37 um pad, both under the
    0.144 um2 of M2.d (124 violations on the first gm_driver). The scripts
    lengthen each such pad outward.
 
-6.3 Tap contacts at the end of the diffusion
+7.3 Tap contacts at the end of the diffusion
    A psubdiffcont strip painted to its own end got its last contact at the
    diffusion edge (Cnt.c, Cnt.g2). The tap diffusion now runs 0.1 um past the
    contact strip at both ends.
 
-6.4 Bias line shorted to ground through the gate strap
+7.4 Bias line shorted to ground through the gate strap
    With ``conn_gates`` on the l = 0.5 um bleed and tail units, the generator
    drew a metal2 bar over the bottom gate contacts, and the sources dropping
    on metal2 to the tap crossed it, so NB and VSS were one net. The gate bar is
    now used only on l = 0.13 um multi-finger devices, and the bleeds and the
    tail have gate contacts on top only.
 
-6.5 Gate via of a narrow finger
+7.5 Gate via of a narrow finger
    On the 0.5 um hold inverter devices the generator's gate via pad lies
    0.11 um from the source and drain strips (M2.b). These devices are drawn
    with ``viagate 0``, and the gate is taken up through a via 0.55 um higher.
 
-6.6 Tank nodes coupled along the cascode row
+7.6 Tank nodes coupled along the cascode row
    The first tank_core ran the TP, TN, SP and SN tracks 0.3 um apart along the
    70 um cascode row, which gave 16 fF from TN to TP and 16 fF from SN to TP
    in the extraction. The delivery bench gave 0.42 Vpp at tt, code 0, edge 0
@@ -198,14 +269,14 @@ in the cells.
    its own tank track, and the VDD gate bus runs over the tap, which leaves
    2.8 fF from TN to TP and equal loads on both tank nodes.
 
-6.7 Drain junction of single-finger cascode units
+7.7 Drain junction of single-finger cascode units
    The cascode was first drawn as 48 single-finger units, each with its own
    drain diffusion, so every tank node carried about twice the drain junction
    of the 24-finger device in the schematic. Each cascode unit is now two
    fingers around one shared drain. The delivery bench at tt, code 0, edge 0
    went from 0.58 to 0.72 Vpp.
 
-6.8 Tank centre below the band after extraction
+7.8 Tank centre below the band after extraction
    The fixed MIM was sized with a 12 fF wire estimate on each tank node. The
    extracted core puts about 46 fF of wiring on each tank node, and the
    cross-coupled units still add drain junction, so the tank centre falls

@@ -6,18 +6,18 @@
 # Sizes, in um
 # ------------------------------------------------------------------------------
 
-set pair_w       4.0     ;# per finger, 6 fingers a side
+set pair_w       4.0     ;# per finger, 12 fingers a side
 set pair_l       0.13
-set pair_pattern {D A B B A A B B A A B B A D}
-set tail_w       2.0     ;# per finger
+set pair_pattern [concat D [lrepeat 6 A B B A] D]
+set tail_w       4.0     ;# per finger
 set tail_l       0.5
-set tail_nf      48
-set degen_w      3.0
+set tail_nf      34
+set degen_w      4.0
 set degen_l      2.0
 set bias_w       0.5
-set bias_l       19.0
-set couple_w     10.0
-set couple_l     10.0
+set bias_l       2.9
+set couple_w     11.5
+set couple_l     11.5
 
 # ------------------------------------------------------------------------------
 # Helpers
@@ -72,9 +72,10 @@ proc mos {name x y w l nf} {
     }
 }
 
-# Poly resistor, pad metal2 lengthened outward for minimum area
+# Poly resistor, a narrow one with its pad metal2 lengthened outward for minimum area
 proc resistor {name x y w l} {
     place rppd $name $x $y w $w l $l guard 0 bar 0
+    if {$w >= 1.0} { return }
     set half [expr {$w / 2 - 0.07}]
     set inner [expr {$l / 2 + 0.055}]
     rect metal2 [expr {$x - $half}] [expr {$y + $inner}] [expr {$x + $half}] [expr {$y + $inner + 0.55}]
@@ -114,13 +115,13 @@ erase *
 # ------------------------------------------------------------------------------
 
 set axis     26.0
-set tail_y   3.0
-set degen_y  8.0
-set pair_y   14.0
-set couple_y 28.0
-set bias_y   30.0
+set tail_y   4.0
+set degen_y  9.6
+set pair_y   15.6
+set couple_y 29.5
+set bias_y   29.5
 set right    52.0
-set top      42.0
+set top      37.5
 set vss_x    [expr {$axis + 23.7}]
 
 # ------------------------------------------------------------------------------
@@ -130,11 +131,12 @@ set vss_x    [expr {$axis + 23.7}]
 mos tail $axis $tail_y $tail_w $tail_l $tail_nf
 set tail_half [expr {$tail_nf * ($tail_l + 0.38) / 2.0 + 0.15}]
 set tail_dummy [expr {$tail_half + 0.5 + ($tail_l + 0.38) / 2.0 + 0.15}]
-dummy tail_dummy_left  [expr {$axis - $tail_dummy}] $tail_y $tail_w $tail_l 1.9
-dummy tail_dummy_right [expr {$axis + $tail_dummy}] $tail_y $tail_w $tail_l 1.9
+set tail_tap [expr {$tail_w / 2 + 0.9}]
+dummy tail_dummy_left  [expr {$axis - $tail_dummy}] $tail_y $tail_w $tail_l $tail_tap
+dummy tail_dummy_right [expr {$axis + $tail_dummy}] $tail_y $tail_w $tail_l $tail_tap
 set tap_left [expr {$axis - $tail_dummy - 0.7}]
-tap $tap_left [expr {$vss_x + 0.45}] [expr {$tail_y - 1.9}]
-tap $tap_left [expr {$vss_x + 0.45}] [expr {$tail_y + 1.9}]
+tap $tap_left [expr {$vss_x + 0.45}] [expr {$tail_y - $tail_tap}]
+tap $tap_left [expr {$vss_x + 0.45}] [expr {$tail_y + $tail_tap}]
 
 set nb_x [expr {$axis - $tail_dummy - 1.3}]
 set first [strip_x $axis $tail_nf $tail_l 0]
@@ -217,7 +219,7 @@ hwire metal3 [expr {$pair_y - $gate_dy}] $b_end  $gn_x
 # Coupling capacitors and gate bias resistors
 # ------------------------------------------------------------------------------
 
-set couple_dx 9.0
+set couple_dx 15.0
 set bias_dx   1.5
 set bias_pad  [expr {$bias_l / 2 + 0.28}]
 set plate     [expr {$couple_l / 2 + 0.3}]
@@ -241,8 +243,9 @@ via via2 [expr {$axis + $bias_dx}] $gate_bias_y
 
 # Bottom plates are reached through metal5 vias in the margin outside the MIM
 set plate_y [expr {$couple_y - $plate}]
-vwire metal4 $gp_x [expr {$pair_y + $gate_dy}] $plate_y
-vwire metal4 $gn_x [expr {$pair_y - $gate_dy}] $plate_y
+set trunk_top [expr {max($plate_y, $gate_bias_y)}]
+vwire metal4 $gp_x [expr {$pair_y + $gate_dy}] $trunk_top
+vwire metal4 $gn_x [expr {$pair_y - $gate_dy}] $trunk_top
 foreach x [list $gp_x $gn_x] {
     via via3 $x $gate_bias_y
     via via4 $x $plate_y
@@ -275,7 +278,7 @@ via via3 $nb_x [expr {$tail_y + $tail_w / 2 + 0.22}]
 
 vwire metal4 $vss_x 0.15 [expr {$pair_y + $pair_tap}]
 via via3 $vss_x [expr {$tail_y - 0.35}]
-foreach y [list [expr {$tail_y - 1.9}] [expr {$tail_y + 1.9}] [expr {$pair_y - $pair_tap}] [expr {$pair_y + $pair_tap}]] {
+foreach y [list [expr {$tail_y - $tail_tap}] [expr {$tail_y + $tail_tap}] [expr {$pair_y - $pair_tap}] [expr {$pair_y + $pair_tap}]] {
     stack $vss_x $y
 }
 

@@ -6,30 +6,31 @@
 # Sizes, in um
 # ------------------------------------------------------------------------------
 
-set cascode_w     4.0     ;# per finger, 24 fingers a side in units of 2
+set cascode_w     4.0     ;# per finger, 36 fingers a side in units of 2
 set cascode_l     0.13
-set cross_w       4.0     ;# per finger, 6 fingers a side
+set cross_w       4.0     ;# per finger, 2 fingers a side
 set cross_l       0.13
 set bleed_w       2.0     ;# per finger, 32 fingers a side in units of 4
 set bleed_l       0.5
 set bleed_unit    4
 set tail_w        2.0     ;# per finger
 set tail_l        0.5
-set tail_nf       20
-set source_w      2.0
-set source_l      5.4
-set fixed_w       10.8
-set bank_w        {4.5 6.3}
-set switch_w      4.0     ;# per finger
-set switch_nf     {2 4}
+set tail_nf       14
+set source_w      1.0
+set source_l      3.85
+set fixed_w       5.3
+set bank_w        {3.8 5.4}
+set switch_w      3.0     ;# per finger
+set switch_nf     {4 8}
 set pull_w        1.0
 set hold_w        0.5
+set hold_p_w      2.0
 set hold_r_w      0.5
-set hold_r_l      19.0    ;# two in series a side
+set hold_r_l      9.5     ;# two in series a side
 
 # Unit orders, A and B being the P and N sides
-set cascode_pattern [concat D [lrepeat 6 A B B A] D]
-set cross_pattern   {D A B B A A B B A A B B A D}
+set cascode_pattern [concat D [lrepeat 9 A B B A] D]
+set cross_pattern   {D A B B A D}
 set bleed_pattern   {D A B B A A B B A A B B A A B B A D}
 
 # ------------------------------------------------------------------------------
@@ -174,7 +175,8 @@ set cross_y   16.0
 set cascode_y 24.0
 set device_y  31.0
 set bus_y     35.2
-set resist_y  53.0
+set resist_y  48.0
+set fixed_y   47.0
 set nb_x      [expr {$axis - 38.4}]
 set vss_x     [expr {$axis + 39.1}]
 set vdd_x     [expr {$axis + 36.0}]
@@ -280,7 +282,7 @@ rect metal1 [expr {$axis + $tail_tap - 0.32}] [expr {$bleed_y + 1.75}] [expr {$a
 hwire metal3 [expr {$tail_y + 0.35}] [strip_x $axis $tail_nf $tail_l 0] [strip_x $axis $tail_nf $tail_l $tail_nf]
 hwire metal3 [expr {$tail_y + $tail_w / 2 + 0.22}] $nb_x [gate_x $axis $tail_nf $tail_l [expr {$tail_nf - 1}]]
 
-set source_dx [expr {$tail_tap + 1.9}]
+set source_dx 13.0
 set source_pad [expr {$source_l / 2 + 0.24}]
 resistor source_p [expr {$axis - $source_dx}] $tail_y $source_w $source_l
 resistor source_n [expr {$axis + $source_dx}] $tail_y $source_w $source_l
@@ -448,21 +450,24 @@ foreach {name offset net gate} {pull_0p -8 S0P B0  pull_1p -11 S1P B1  hold_1n -
     drop [expr {$x + 0.6}] [expr {$device_y + $w / 2 + 0.77}] $gate
 }
 
-# Inverter PMOS, each in its own well with a 1 um tap to VDD
+# Inverter PMOS, each in its own well with a 1 um tap to VDD on its outer side
 foreach {name offset net gate} {hold_1p -18 H1 B1  hold_0p 18 H0 B0} {
     set x [expr {$axis + $offset}]
-    rect nwell [expr {$x - 1.9}] [expr {$device_y - 2.2}] [expr {$x + 1.9}] [expr {$device_y + 1.4}]
-    rect nsd [expr {$x - 1.55}] [expr {$device_y - 1.9}] [expr {$x + 1.1}] [expr {$device_y - 0.9}]
-    rect nsc [expr {$x - 1.45}] [expr {$device_y - 1.8}] [expr {$x + 1.0}] [expr {$device_y - 1.0}]
-    small sg13_lv_pmos $name $x $device_y $hold_w
+    set side [expr {$offset < 0 ? -1 : 1}]
+    set well_x [expr {$x + $side * 3.0}]
+    set tap_x  [expr {$x + $side * 2.0}]
+    rect nwell [expr {min($well_x, $x - $side * 1.9)}] [expr {$device_y - 1.5}] [expr {max($well_x, $x - $side * 1.9)}] [expr {$device_y + 1.7}]
+    rect nsd [expr {$tap_x - 0.6}] [expr {$device_y - 0.9}] [expr {$tap_x + 0.6}] [expr {$device_y + 0.9}]
+    rect nsc [expr {$tap_x - 0.5}] [expr {$device_y - 0.8}] [expr {$tap_x + 0.5}] [expr {$device_y + 0.8}]
+    small sg13_lv_pmos $name $x $device_y $hold_p_w
     rect metal2 [expr {$x + 0.155}] [expr {$device_y - 0.6}] [expr {$x + 0.355}] $device_y
     rect metal3 [expr {$x + 0.105}] [expr {$device_y - 0.1}] [expr {$x + 1.4}] [expr {$device_y + 0.1}]
     via via2 [expr {$x + 0.255}] $device_y
     drop [expr {$x - 0.6}] $device_y $net
-    drop [expr {$x + 0.6}] [expr {$device_y + $hold_w / 2 + 0.77}] $gate
+    drop [expr {$x + 0.6}] [expr {$device_y + $hold_p_w / 2 + 0.77}] $gate
     drop [expr {$x + 1.2}] $device_y VMID
-    stack [expr {$x - 1.2}] [expr {$device_y - 1.4}]
-    drop [expr {$x - 1.2}] [expr {$device_y - 1.4}] VDD
+    stack $tap_x $device_y
+    drop $tap_x $device_y VDD
 }
 
 # ------------------------------------------------------------------------------
@@ -470,7 +475,7 @@ foreach {name offset net gate} {hold_1p -18 H1 B1  hold_0p 18 H0 B0} {
 # ------------------------------------------------------------------------------
 
 set pad [expr {$hold_r_l / 2 + 0.28}]
-foreach {bit side inner outer} {1 -1 22.0 23.5  0 -1 25.0 26.5  1 1 22.0 23.5  0 1 25.0 26.5} {
+foreach {bit side inner outer} {1 -1 23.0 24.5  0 -1 26.0 27.5  1 1 23.0 24.5  0 1 26.0 27.5} {
     set suffix [expr {$side < 0 ? "P" : "N"}]
     set xa [expr {$axis + $side * $inner}]
     set xb [expr {$axis + $side * $outer}]
@@ -494,9 +499,9 @@ foreach {bit side inner outer} {1 -1 22.0 23.5  0 -1 25.0 26.5  1 1 22.0 23.5  0
 set column 34.0
 foreach side {-1 1} suffix {P N} top_x [list $tp_x $tn_x] {
     set x [expr {$axis + $side * $column}]
-    set caps [list fixed $fixed_w 50.0 VSS 0.0 \
-                   bank1 [lindex $bank_w 1] 61.0 S1$suffix 3.0 \
-                   bank0 [lindex $bank_w 0] 69.5 S0$suffix 2.0]
+    set caps [list fixed $fixed_w $fixed_y VSS 0.0 \
+                   bank1 [lindex $bank_w 1] [expr {$fixed_y + 8.0}] S1$suffix 2.8 \
+                   bank0 [lindex $bank_w 0] [expr {$fixed_y + 15.0}] S0$suffix 1.8]
     foreach {name size y net dx} $caps {
         place cap_cmim ${name}_$suffix $x $y w $size l $size
         set plate_y [expr {$y - $size / 2 - 0.3}]
@@ -509,13 +514,13 @@ foreach side {-1 1} suffix {P N} top_x [list $tp_x $tn_x] {
     }
 
     # Top plates join on TopMetal1, which steps down to the trunk beside the column
-    rect metal6 [expr {$x - 1.5}] 50.0 [expr {$x + 1.5}] 69.5
+    rect metal6 [expr {$x - 1.5}] $fixed_y [expr {$x + 1.5}] [expr {$fixed_y + 15.0}]
     set edge [expr {$side < 0 ? 0.0 : $right}]
-    rect metal6 [expr {min($edge, $x)}] 49.0 [expr {max($edge, $x)}] 51.0
-    rect metal5 [expr {$top_x - 0.5}] 49.5 [expr {$top_x + 0.5}] 50.5
-    rect via5 [expr {$top_x - 0.31}] 49.69 [expr {$top_x + 0.31}] 50.31
-    via via4 $top_x 50.0
-    vwire metal4 $top_x [expr {$cross_y - $gate_dy}] 50.0
+    rect metal6 [expr {min($edge, $x)}] [expr {$fixed_y - 1.0}] [expr {max($edge, $x)}] [expr {$fixed_y + 1.0}]
+    rect metal5 [expr {$top_x - 0.5}] [expr {$fixed_y - 0.5}] [expr {$top_x + 0.5}] [expr {$fixed_y + 0.5}]
+    rect via5 [expr {$top_x - 0.31}] [expr {$fixed_y - 0.31}] [expr {$top_x + 0.31}] [expr {$fixed_y + 0.31}]
+    via via4 $top_x $fixed_y
+    vwire metal4 $top_x [expr {$cross_y - $gate_dy}] $fixed_y
 }
 
 # ------------------------------------------------------------------------------
@@ -530,8 +535,8 @@ foreach net $buses {
     hwire metal3 $bus($net) [lindex $xs 0] [lindex $xs end]
 }
 
-label_pin TP   metal6 0 49.0 1.0 51.0
-label_pin TN   metal6 [expr {$right - 1.0}] 49.0 $right 51.0
+label_pin TP   metal6 0 [expr {$fixed_y - 1.0}] 1.0 [expr {$fixed_y + 1.0}]
+label_pin TN   metal6 [expr {$right - 1.0}] [expr {$fixed_y - 1.0}] $right [expr {$fixed_y + 1.0}]
 label_pin SP   metal4 [expr {$sp_x - 0.15}] 0 [expr {$sp_x + 0.15}] 0.5
 label_pin SN   metal4 [expr {$sn_x - 0.15}] 0 [expr {$sn_x + 0.15}] 0.5
 label_pin NB   metal4 [expr {$nb_x - 0.15}] 0 [expr {$nb_x + 0.15}] 0.5
