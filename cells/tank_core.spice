@@ -57,13 +57,4 @@ XR1P S1P  H1   VSS  rppd w=0.5u l=19u b=0
 XR1N S1N  H1   VSS  rppd w=0.5u l=19u b=0
 XMH1P H1  B1   VMID VDD sg13_lv_pmos w=2u l=0.13u
 XMH1N H1  B1   VSS  VSS sg13_lv_nmos w=0.5u l=0.13u
-
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-CWTP TP   VSS  12f    ; wire estimate, 100 um of Metal5 to the coil outside the core at 0.12 fF/um
-CWTN TN   VSS  12f
-CWSP SP   VSS  4f     ; wire estimate, 30 um of Metal5 from the line end to the cascode at 0.12 fF/um
-CWSN SN   VSS  4f
 .ends
