@@ -277,11 +277,11 @@ in the cells.
    went from 0.58 to 0.72 Vpp.
 
 7.8 Tank centre below the band after extraction
-   The fixed MIM was sized with a 12 fF wire estimate on each tank node. The
-   extracted core puts about 46 fF of wiring on each tank node, and the
-   cross-coupled units still add drain junction, so the tank centre falls
-   below the band and ``drive_input`` misses at every corner but ff_cold
-   (0.42 Vpp at ss_hot, code 0, edge 0, against 0.95 Vpp with the schematic
-   cells). With the fixed MIM reduced to 9.2 um square a side the same run gave
-   0.76 Vpp, and 1.07 Vpp at code 3, edge 1. The fixed MIM must be sized again
-   against the extracted core.
+   The fixed MIM was sized with a 12 fF wire estimate on each tank node, and
+   the extracted core puts about 48 fF on each (cascode and cross-coupled
+   drain wiring, the TopMetal1 joins and the trunks to the coil). The tank
+   centre then sits below the band, and ``drive_input`` gives 0.61 Vpp at
+   ss_hot, code 0, edge 0 against 1.20 Vpp with the schematic cells; 4 of its
+   16 runs miss, all at the slow corners. In the first cut, with a 10.8 um
+   fixed MIM, a 9.2 um one raised the same run from 0.42 to 0.76 Vpp. The
+   fixed MIM must be sized again against the extracted core.
