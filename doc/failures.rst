@@ -281,7 +281,7 @@ in the cells.
    the extracted core puts about 48 fF on each (cascode and cross-coupled
    drain wiring, the TopMetal1 joins and the trunks to the coil). The tank
    centre then sits below the band, and ``drive_input`` gives 0.61 Vpp at
-   ss_hot, code 0, edge 0 against 1.20 Vpp with the schematic cells; 4 of its
+   ss_hot, code 0, edge 0 against 1.20 Vpp with the schematic cells. Four of its
    16 runs miss, all at the slow corners. In the first cut, with a 10.8 um
    fixed MIM, a 9.2 um one raised the same run from 0.42 to 0.76 Vpp. The
    fixed MIM must be sized again against the extracted core.
