@@ -10,10 +10,10 @@
 
 * The top plate faces the clock gates, so the bottom-plate parasitic lands on
 * the tank, which is tuned with it.
-XC1  GP   CKP  cap_cmim w=12u l=12u                ; 216 fF, about 2.5x the clock gate load
-XC2  GN   CKN  cap_cmim w=12u l=12u
-XR1  VCLK GP   VSS rppd w=0.5u l=20u b=0           ; about 10 kohm, corner near 70 MHz
-XR2  VCLK GN   VSS rppd w=0.5u l=20u b=0
+XC1  GP   CKP  cap_cmim w=10u l=10u                ; 150 fF, about 2x the clock gate load
+XC2  GN   CKN  cap_cmim w=10u l=10u
+XR1  VCLK GP   VSS rppd w=0.5u l=8u b=0            ; about 4 kohm, settles the gate bias in 1 ns
+XR2  VCLK GN   VSS rppd w=0.5u l=8u b=0
 Cb1  CKP  VSS  3f                                  ; bottom plate to substrate, estimate
 Cb2  CKN  VSS  3f
 Cw1  GP   VSS  3f                                  ; wire estimate, 25 um of Metal2 at 0.12 fF/um

@@ -22,23 +22,23 @@ XMBN SN   NB   VSS  VSS sg13_lv_nmos w=64u l=0.5u ng=32
 * stays near the tail instead of falling to VSS.
 XMXP TP   TN   XP   VSS sg13_lv_nmos w=8u l=0.13u ng=2     ; gm/Id near 10 at 0.175 mA
 XMXN TN   TP   XN   VSS sg13_lv_nmos w=8u l=0.13u ng=2
-XRXP XP   XT   VSS  rppd w=1u l=3.85u b=0                  ; 1.0 kohm, tail current times one resistor near 0.35 V
-XRXN XN   XT   VSS  rppd w=1u l=3.85u b=0
+XRXP XP   XT   VSS  rppd w=1u l=4.1u b=0                   ; 1.07 kohm, tail current times one resistor near 0.35 V
+XRXN XN   XT   VSS  rppd w=1u l=4.1u b=0
 XMXT XT   NB   VSS  VSS sg13_lv_nmos w=28u l=0.5u ng=14    ; 14 units, 0.35 mA
 
 * ------------------------------------------------------------------------------
 * Tank capacitance
 * ------------------------------------------------------------------------------
 
-XCFP TP   VSS  cap_cmim w=5.3u l=5.3u                      ; 42 fF, code 2 centers at 4.87 GHz at tt and 4.81 GHz at ss_hot
-XCFN TN   VSS  cap_cmim w=5.3u l=5.3u
+XCFP TP   VSS  cap_cmim w=2u l=2u                          ; trim against the extracted tank wiring
+XCFN TN   VSS  cap_cmim w=2u l=2u
 
 * An on bit pulls its switch nodes to VSS. An off bit holds them at VMID
 * through rppd, so an off switch never sees more than about 1 V.
 
 * bank bit 0, one unit
-XC0P TP   S0P  cap_cmim w=3.8u l=3.8u                      ; 22 fF a side, one step of the 150 MHz band table
-XC0N TN   S0N  cap_cmim w=3.8u l=3.8u
+XC0P TP   S0P  cap_cmim w=4u l=4u                          ; 24 fF a side, one step of the 150 MHz band table
+XC0N TN   S0N  cap_cmim w=4u l=4u
 XMS0 S0P  B0   S0N  VSS sg13_lv_nmos w=12u l=0.13u ng=4    ; small on-resistance against the unit's reactance
 XMD0P S0P B0   VSS  VSS sg13_lv_nmos w=1u l=0.13u          ; pulls the switch nodes to VSS when on
 XMD0N S0N B0   VSS  VSS sg13_lv_nmos w=1u l=0.13u
@@ -48,8 +48,8 @@ XMH0P H0  B0   VMID VDD sg13_lv_pmos w=2u l=0.13u          ; VMID when the bit i
 XMH0N H0  B0   VSS  VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * bank bit 1, two units
-XC1P TP   S1P  cap_cmim w=5.4u l=5.4u                      ; 44 fF a side
-XC1N TN   S1N  cap_cmim w=5.4u l=5.4u
+XC1P TP   S1P  cap_cmim w=5.65u l=5.65u                    ; 48 fF a side
+XC1N TN   S1N  cap_cmim w=5.65u l=5.65u
 XMS1 S1P  B1   S1N  VSS sg13_lv_nmos w=24u l=0.13u ng=8   ; twice bit 0
 XMD1P S1P B1   VSS  VSS sg13_lv_nmos w=1u l=0.13u
 XMD1N S1N B1   VSS  VSS sg13_lv_nmos w=1u l=0.13u

@@ -17,9 +17,9 @@ set tail_w        2.0     ;# per finger
 set tail_l        0.5
 set tail_nf       14
 set source_w      1.0
-set source_l      3.85
-set fixed_w       5.3
-set bank_w        {3.8 5.4}
+set source_l      4.1
+set fixed_w       2.0
+set bank_w        {4.0 5.65}
 set switch_w      3.0     ;# per finger
 set switch_nf     {4 8}
 set pull_w        1.0
