@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CHANNEL := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim bias-plot curves test pytest signoff runs review table layout pictures clean
+.PHONY: sim bias-plot curves test pytest signoff runs review table layout extract pictures clean
 
 # ------------------------------------------------------------------------------
 # Channel at typical, figures and output plot
@@ -18,12 +18,12 @@ sim:
 	$(PYTHON) -m quad.plot build/signoff/channel.sim.typical/spec/typical/tt build/plots/typical_outputs.png
 
 # Bias nodes after the supply ramp at ss_cold
-bias-plot:
+bias-plot: extract
 	$(PYTHON) -m quad.review review/bias_settling.sp --corner ss_cold
 	$(PYTHON) -m quad.plot --bias build/review/bias_settling/ss_cold doc/bias_settling_ss_cold.png
 
 # Divider input against frequency for each code at tt, ss_hot and ff_cold, for the datasheet
-curves:
+curves: extract
 	$(PYTHON) -m quad.curves --jobs 4
 
 # ------------------------------------------------------------------------------
@@ -58,6 +58,10 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
 	klayout -zz -r layout/extblock.py -rd gds=$@
 
+# Extracted netlists of the drawn cells, which the review runs then use
+extract: layout
+	$(SIGNOFF) extract signoff/core.toml $(DRAWN)
+
 pictures: layout
 	$(foreach cell,$(DRAWN),klayout -zz -r layout/picture.py -rd gds=build/layout/$(cell).gds -rd png=doc/layout_$(cell).png;)
 
@@ -65,7 +69,7 @@ pictures: layout
 # Block-level review runs
 # ------------------------------------------------------------------------------
 
-review:
+review: extract
 	$(PYTHON) -m quad.review --all
 
 # Results table of the last sign-off run, into spec/ and README.md

@@ -28,7 +28,7 @@ RB0   DB0 B0 1k
 
 * tank core with its coil and the divider as its load, cascode sources undriven
 XTK  SP SN TANKP TANKN B1 B0 NB VMID VDD 0 tank_core
-XLT  TANKP TANKN VDD inductor_ct ldiff=7n
+XLT  TANKP TANKN VDD inductor_ct ldiff=6.7n
 XDIV TANKP TANKN IP IN QP QN NB VCLK VDD 0 divider
 XBI  IBIAS NBN NBG VGM VCG NB VDD 0 bias
 XBF  NB VCLK VMID VP VDD 0 bias_far

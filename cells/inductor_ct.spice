@@ -5,7 +5,7 @@
 * The inductor sits outside the drawn core and has no kit model, so plain L, K
 * and R elements are its model. Winding capacitance is left to the wire
 * estimates of the cells that use it.
-.subckt inductor_ct A B CT ldiff=7n
+.subckt inductor_ct A B CT ldiff=6.7n
 
 * k of 0.6 for a symmetric octagonal spiral, Ldiff = 2 Lhalf (1+k)
 .param kct=0.6

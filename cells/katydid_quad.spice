@@ -13,7 +13,7 @@ XLN  LAP LAN LBP LBN VSS line_tm2
 
 * far end, boosted tank
 XTK  LBP LBN TANKP TANKN B1 B0 NB VMID VDD VSS tank_core
-XLT  TANKP TANKN VDD inductor_ct ldiff=7n
+XLT  TANKP TANKN VDD inductor_ct ldiff=6.7n
 
 * quadrature divider
 XDIV TANKP TANKN IP IN QP QN NB VCLK VDD VSS divider

@@ -37,8 +37,8 @@ XCFN TN   VSS  cap_cmim w=2u l=2u
 * through rppd, so an off switch never sees more than about 1 V.
 
 * bank bit 0, one unit
-XC0P TP   S0P  cap_cmim w=4u l=4u                          ; 24 fF a side, one step of the 150 MHz band table
-XC0N TN   S0N  cap_cmim w=4u l=4u
+XC0P TP   S0P  cap_cmim w=4.58u l=4.58u                    ; 31 fF a side, one step of the 150 MHz band table
+XC0N TN   S0N  cap_cmim w=4.58u l=4.58u
 XMS0 S0P  B0   S0N  VSS sg13_lv_nmos w=12u l=0.13u ng=4    ; small on-resistance against the unit's reactance
 XMD0P S0P B0   VSS  VSS sg13_lv_nmos w=1u l=0.13u          ; pulls the switch nodes to VSS when on
 XMD0N S0N B0   VSS  VSS sg13_lv_nmos w=1u l=0.13u
@@ -48,8 +48,8 @@ XMH0P H0  B0   VMID VDD sg13_lv_pmos w=2u l=0.13u          ; VMID when the bit i
 XMH0N H0  B0   VSS  VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * bank bit 1, two units
-XC1P TP   S1P  cap_cmim w=5.65u l=5.65u                    ; 48 fF a side
-XC1N TN   S1N  cap_cmim w=5.65u l=5.65u
+XC1P TP   S1P  cap_cmim w=6.45u l=6.45u                    ; 62 fF a side
+XC1N TN   S1N  cap_cmim w=6.45u l=6.45u
 XMS1 S1P  B1   S1N  VSS sg13_lv_nmos w=24u l=0.13u ng=8   ; twice bit 0
 XMD1P S1P B1   VSS  VSS sg13_lv_nmos w=1u l=0.13u
 XMD1N S1N B1   VSS  VSS sg13_lv_nmos w=1u l=0.13u

@@ -150,7 +150,13 @@ in the cells.
    over three seeds (``signoff sim signoff/channel.toml mismatch --corner
    ss_cold --samples 3``).
 
-5.4 Tank bench stopped at its last point
+5.4 Ring bench with no settled window
+   The first ring bench stopped the input 5.8 ns after the start, before the
+   tank amplitude had settled, so no part of it could show settling. The
+   input now runs for 8 ns and 20 output cycles, and settle_pct is taken
+   over those cycles before the stop. The kick follows 6 ns after the stop.
+
+5.5 Tank bench stopped at its last point
    With the bank bits driven by ideal sources, 13 of the 16 tank runs ended in
    a timestep too small at their last time point, on the branch of the bit
    source (``signoff run signoff/core.toml``). Ending the run 0.1 ns later
@@ -284,4 +290,20 @@ in the cells.
    ss_hot, code 0, edge 0 against 1.20 Vpp with the schematic cells. Four of its
    16 runs miss, all at the slow corners. In the first cut, with a 10.8 um
    fixed MIM, a 9.2 um one raised the same run from 0.42 to 0.76 Vpp. The
-   fixed MIM must be sized again against the extracted core.
+   fixed MIM is now 2 um square (6 fF), the bank units 4.0 and 5.65 um
+   square, since the wiring leaves the bank a smaller share of the tank, and
+   the source resistors 1.07 kohm, which brings the fast corner back under
+   2.0 Vpp at most edges. ``drive_input`` then gives 1.06 to 2.03 Vpp over
+   its 16 runs (``signoff sim signoff/core.toml delivery --corner
+   tt,ss_cold,ss_hot,ff_cold``).
+
+7.9 Divider clock bias slow on the extracted tank
+   On the extracted core the delivery bench at ss_cold, code 0, edge 0 gave
+   a settle_pct of -1.8%, and -2.3% in the band bench, against -0.55% on
+   the schematic. Probing the run showed the divider's clock gates (GP, GN)
+   still rising by 30 mV between 8 and 15 ns, through 10 kohm into the
+   216 fF coupling capacitor and the gate, a time constant near 2.8 ns. The
+   gate capacitance moved the tank centre with it, and the band edges, which
+   sit on the tank's skirt, saw the drift as an amplitude change. The
+   coupling capacitor is now 150 fF and the bias rppd about 4 kohm, a time
+   constant near 0.9 ns, and the same run gives -0.30%.

@@ -19,7 +19,7 @@ set tail_nf       14
 set source_w      1.0
 set source_l      4.1
 set fixed_w       2.0
-set bank_w        {4.0 5.65}
+set bank_w        {4.58 6.45}
 set switch_w      3.0     ;# per finger
 set switch_nf     {4 8}
 set pull_w        1.0

@@ -43,7 +43,7 @@ def run_point(corner, code, fin_ghz, out_root):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "delivery.sp"
     deck.write_text(sweep_deck(DECK.read_text(), code, fin_ghz))
-    _, figures, failed = review.run(deck, corner, folder / "run")
+    _, figures, failed = review.run(deck, corner, folder / "run", extracted=True)
     values = dict(line.split(" = ") for line in figures)
     if failed or "input_vpp" not in values:
         raise SweepError(f"{corner} code {code} at {fin_ghz} GHz failed; see {folder}/run")

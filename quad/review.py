@@ -9,8 +9,9 @@ and ``$ROOT`` resolved, and its figures come from quad.measure.
 That file is written here, in the deck's own run folder, and holds the kit's
 model sections for the corner, its temperature, ``.param vdd`` and the kit's
 standard cells.  The folder also links ``cells`` and ``benches`` to the
-project's, so a deck includes what it needs as ``cells/NAME.spice``.  The deck prints its
-figures as ``name = number``.
+project's, so a deck includes what it needs as ``cells/NAME.spice``; the drawn
+cells are linked to their extracted netlists once ``make extract`` has run.
+The deck prints its figures as ``name = number``.
 """
 
 import argparse
@@ -26,6 +27,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "channel.limits.toml"
 
 FIGURE = re.compile(r"^[A-Za-z_]\w* = \S+$")
+
+# Drawn cells, and where `make extract` leaves their netlists
+DRAWN = ("gm_driver", "tank_core")
+EXTRACTED = ROOT / "build" / "extracted"
 
 # Crossings outside the locked corners, run once by hand
 CROSSINGS = {
@@ -73,7 +78,8 @@ def corner_include(corner, seed=None):
 
 # Review runs behind make review: finding, deck, corners
 REVIEW = [
-    ("R1 R8 R17", "review/delivery_ac.sp", ["tt", "ss_cold", "ss_hot", "ff_cold"]),
+    ("R1 R8", "review/delivery_ac.sp", ["tt", "ss_hot", "ff_cold"]),
+    ("R9 R17", "review/tank_centers.sp", ["tt", "ss_cold", "ss_hot", "ff_cold"], True),
     ("R3", "review/receiver_match.sp", ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot_lowv"]),
     ("R3", "benches/typical.sp", ["ff_hot_lowv"]),
     ("R4 R16", "review/divider_rest.sp", ["tt", "ss_cold", "ss_hot", "ff_cold"]),
@@ -85,7 +91,7 @@ REVIEW = [
 ]
 
 
-def prepare(deck, folder, corner, seed):
+def prepare(deck, folder, corner, seed, extracted=False):
     """Copy a deck into its run folder; a channel bench gets the corner and $ROOT."""
     text = deck.read_text()
     bench = ".include corner.inc" not in text
@@ -97,22 +103,35 @@ def prepare(deck, folder, corner, seed):
     (folder / "corner.inc").write_text(corner_include(corner, seed))
     (folder / deck.name).write_text(text)
     shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "cells").symlink_to(ROOT / "cells")
+    cell_folder(folder / "cells", extracted)
     (folder / "benches").symlink_to(ROOT / "benches")
     return bench
 
 
-def run(deck, corner_name, out_root, seed=None):
+def cell_folder(target, extracted):
+    """Link every cell, the drawn ones to their extracted netlists when asked."""
+    target.mkdir()
+    for cell in sorted((ROOT / "cells").glob("*.spice")):
+        source = cell
+        if extracted and cell.stem in DRAWN:
+            source = EXTRACTED / cell.name
+            if not source.is_file():
+                raise SystemExit(f"review: {source} is missing; run make extract")
+        (target / cell.name).symlink_to(source)
+
+
+def run(deck, corner_name, out_root, seed=None, extracted=False):
     table = corners()
     if corner_name not in table:
         raise SystemExit(f"review: unknown corner {corner_name}")
     deck = pathlib.Path(deck).resolve()
     label = corner_name if seed is None else f"{corner_name}_seed_{seed}"
+    label += "_extracted" if extracted else ""
     folder = pathlib.Path(out_root) / deck.stem / label
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    bench = prepare(deck, folder, table[corner_name], seed)
+    bench = prepare(deck, folder, table[corner_name], seed, extracted)
     env = dict(os.environ, PDK="ihp-sg13g2")
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
@@ -131,9 +150,9 @@ def run(deck, corner_name, out_root, seed=None):
 def run_all(out_root):
     failures = 0
     lines = []
-    for finding, deck, names in REVIEW:
+    for finding, deck, names, *drawn in REVIEW:
         for corner in names:
-            folder, figures, failed = run(ROOT / deck, corner, out_root)
+            folder, figures, failed = run(ROOT / deck, corner, out_root, extracted=bool(drawn))
             status = "FAILED" if failed or not figures else "ran"
             failures += status == "FAILED"
             lines.append(f"{finding:6} {pathlib.Path(deck).stem} {corner}: {status}")
@@ -151,13 +170,15 @@ def main(argv=None):
     parser.add_argument("--all", action="store_true", help="every review run, at its corners")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seed", type=int, help="draw mismatch with this seed")
+    parser.add_argument("--extracted", action="store_true",
+                        help="drawn cells from their extracted netlists (make extract)")
     parser.add_argument("--out", default=str(ROOT / "build" / "review"))
     args = parser.parse_args(argv)
     if args.all:
         return run_all(args.out)
     if not args.deck:
         parser.error("give a deck or --all")
-    folder, figures, failed = run(args.deck, args.corner, args.out, args.seed)
+    folder, figures, failed = run(args.deck, args.corner, args.out, args.seed, args.extracted)
     for line in figures:
         print(f"{pathlib.Path(args.deck).stem} {args.corner}: {line}")
     if failed or not figures:

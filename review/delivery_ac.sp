@@ -35,7 +35,7 @@ XLN  LAP LAN LBP LBN 0 line_tm2
 VFP  LBP SP 0
 VFN  LBN SN 0
 XTK  SP SN TANKP TANKN B1 B0 NB VMID VDD 0 tank_core
-XLT  TANKP TANKN VDD inductor_ct ldiff=7n
+XLT  TANKP TANKN VDD inductor_ct ldiff=6.7n
 XDIV TANKP TANKN IP IN QP QN NB VCLK VDD 0 divider
 
 .control

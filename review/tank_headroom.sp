@@ -30,7 +30,7 @@ XRX  INP INN RXP RXN NBN VCG VDD 0 receiver
 XGM  RXP RXN LAP LAN NBG VGM VDD 0 gm_driver
 XLN  LAP LAN LBP LBN 0 line_tm2
 XTK  LBP LBN TANKP TANKN B1 B0 NB VMID VDD 0 tank_core
-XLT  TANKP TANKN VDD inductor_ct ldiff=7n
+XLT  TANKP TANKN VDD inductor_ct ldiff=6.7n
 XDIV TANKP TANKN IP IN QP QN NB VCLK VDD 0 divider
 XBI  IBIAS NBN NBG VGM VCG NB VDD 0 bias
 XBF  NB VCLK VMID VP VDD 0 bias_far
