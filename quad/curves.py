@@ -21,7 +21,6 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 CODES = (0, 1, 2, 3)
 FREQUENCIES_GHZ = tuple(round(4.3 + 0.1 * step, 2) for step in range(13))
 FIN_LINE = re.compile(r"^\.param fin=\S+", re.MULTILINE)
-CELL_INCLUDE = re.compile(r"^\.include \$ROOT/cells/\S+\n", re.MULTILINE)
 FLOOR_VPP = 0.8
 
 
@@ -30,12 +29,12 @@ class SweepError(Exception):
 
 
 def sweep_deck(template, code, fin_ghz):
-    """The delivery deck at one code and frequency; review.prepare adds every leaf cell."""
+    """The delivery deck at one code and frequency."""
     if len(FIN_LINE.findall(template)) != 1:
         raise SweepError(f"{DECK} must hold exactly one '.param fin=' line")
     text = FIN_LINE.sub(f".param fin={fin_ghz}e9", template)
     text = re.sub(r"^\.param code=\S+", f".param code={code}", text, count=1, flags=re.MULTILINE)
-    return CELL_INCLUDE.sub("", text)
+    return text
 
 
 def run_point(corner, code, fin_ghz, out_root):

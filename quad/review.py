@@ -27,6 +27,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "channel.limits.toml"
 
 FIGURE = re.compile(r"^[A-Za-z_]\w* = \S+$")
+LEAF_INCLUDE = re.compile(r"^\.include \$ROOT/cells/(?!katydid_quad\.spice)\S+\n", re.MULTILINE)
 
 # Drawn cells, and where `make extract` leaves their netlists
 DRAWN = ("gm_driver", "tank_core")
@@ -99,6 +100,9 @@ def prepare(deck, folder, corner, seed, extracted=False):
         title, _, body = text.partition("\n")
         leaves = "".join(f".include cells/{cell.name}\n" for cell in sorted((ROOT / "cells").glob("*.spice"))
                          if cell.stem != "katydid_quad")
+
+        # the leaves above replace a bench's own includes of them, as the sign-off does
+        body = LEAF_INCLUDE.sub("", body)
         text = f"{title}\n.include corner.inc\n{leaves}{body}".replace("$ROOT", str(ROOT))
     (folder / "corner.inc").write_text(corner_include(corner, seed))
     (folder / deck.name).write_text(text)

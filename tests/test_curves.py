@@ -19,7 +19,6 @@ def test_sweep_deck_sets_code_and_frequency():
     text = curves.sweep_deck(TEMPLATE, 3, 4.65)
     assert ".param code=3 edge=0" in text
     assert ".param fin=4.65e9\n" in text
-    assert "cells/receiver.spice" not in text
     assert "$ROOT/benches/fixture.spice" in text
 
 
