@@ -18,12 +18,13 @@ XLT  TANKP TANKN VDD inductor_ct ldiff=7n
 * quadrature divider
 XDIV TANKP TANKN IP IN QP QN NB VCLK VDD VSS divider
 
-* pulse slices, each ANDs its phase with the next
-* A slice inverts, so each takes the complement of its phase (PH0 follows IP).
-XPB0 IN PH1 PH0 P0 VP VDD VSS pulse_buffer
-XPB1 QN PH2 PH1 P1 VP VDD VSS pulse_buffer
-XPB2 IP PH3 PH2 P2 VP VDD VSS pulse_buffer
-XPB3 QP PH0 PH3 P3 VP VDD VSS pulse_buffer
+* pulse slices, each compares both outputs of one latch (PH0 follows IP)
+* A pulse runs from the rise of the next phase to the rise of the one after
+* it (P0 from PH1 to PH2).
+XPB0 IP IN PH1 PH2 PH0 P0 NB VDD VSS pulse_buffer
+XPB1 QP QN PH2 PH3 PH1 P1 NB VDD VSS pulse_buffer
+XPB2 IN IP PH3 PH0 PH2 P2 NB VDD VSS pulse_buffer
+XPB3 QN QP PH0 PH1 PH3 P3 NB VDD VSS pulse_buffer
 
 * bias, near end and far end, joined by one current line
 XBI  IBIAS NBN NBG VGM VCG NB VDD VSS bias

@@ -127,6 +127,52 @@ in the cells.
    swing near 0.45 V at 1.08 V (0.35 to 0.41 V at ss_cold in
    ``review/divider_clock.sp``).
 
+4.6 Converter output read against the wrong level
+   The first differential slice read the mirror-loaded pair output (Y) with
+   a plain inverter. Y balances at VDD less the Vgs of the PMOS load, which
+   with a 4 um load at 100 uA a side was near 0.3 V at tt and 0.2 V at
+   ss_cold, well below the inverter's trip point. Y then stayed above that
+   trip point for only 31% of the cycle at ss_cold and the NAND2 output never
+   released. A wider load lifts the balance level, but Y slews through its
+   whole swing, so the phase duty cycle still followed where the trip point
+   lay in that swing (13% to 26% pulse duty at tt for small changes of the
+   inverter ratio, 40% at ss_cold, 76% at ss_hot).
+
+4.7 Second stage copied from the mirror load
+   A PMOS common-source stage matched to the mirror load, sunk by half the
+   tail current, trips at the balance point at every corner. Its 150 uA sink
+   pulled the output down too slowly, so the output peaked at 0.81 V at tt
+   and the CMOS phase never switched. It was replaced by inverters.
+
+4.8 Pulse ended on the falling edge of its own phase
+   With the NAND2 of a phase and the next one, the pulse width is the high
+   time of the phase less a quarter period, so every rise and fall mismatch
+   of the converter lands in the duty cycle (4.6). The NAND2 now takes the
+   next phase and the inverse of the phase after it, so both pulse edges
+   come from rising phases and the same crossing direction of a converter.
+   Taking the complement one stage before the phase driver instead
+   shortened the pulse by that stage's delay (7.5% at tt).
+
+4.9 Narrow pulses at ss_cold in the channel
+   With the pulse width trimmed to 25% at tt by a 3 um NEXT device in the
+   NAND2 stack and a strong output NMOS, the channel band run at ss_cold
+   (code 3, edge 1) gave pulses of only 0.55 to 0.8 V. The stacked NMOS
+   slows more than the single devices that end the pulse at 1.08 V and
+   -20 C. A 4.5 um NEXT device gave full pulses at ss_cold but 28% to 29% at
+   tt. The slice now trims the width at tt with the output inverter and the
+   AB inverter, and the NEXT PMOS, which only holds Z high, is 2 um, which
+   lightens the phase lines.
+
+4.10 First inverter tripping near the bottom of the converter swing
+   With a P/N of 2 in the first inverter the phase was high for only 34% of
+   the cycle at ss_cold, because the inverter tripped where Y flattens
+   against the tail node. The quadrature error over the first seeds of
+   ``review/divider_mismatch.sp`` at ss_cold reached 17 to 28 degrees, with a
+   sigma near 10 degrees. In seed 8 the converter outputs (Y) of the four
+   slices were within 2.6 degrees of their latch crossings, and the phases
+   spread by 10 degrees through the three inverters. The first inverter now
+   has a P/N of 3 (phase high 46% at tt, 59% at ss_cold, 64% at ss_hot).
+
 5. Benches
 ----------
 
