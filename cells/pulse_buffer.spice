@@ -63,8 +63,8 @@ XP7c AB   AFTER VDD VDD sg13_lv_pmos w=3.5u l=0.13u
 Cw9  AB   VSS  2f
 
 * NEXT starts the output pulse, so it drives the device next to Z
-XN4a Z    NEXT M   VSS sg13_lv_nmos w=3u l=0.13u         ; with XP5 and the output inverter sets the duty cycle at tt
-XN4b Z    NEXT M   VSS sg13_lv_nmos w=3u l=0.13u
+XN4a Z    NEXT M   VSS sg13_lv_nmos w=2.5u l=0.13u       ; with XP5 and the output inverter sets the duty cycle at tt
+XN4b Z    NEXT M   VSS sg13_lv_nmos w=2.5u l=0.13u
 XN5a M    AB   VSS VSS sg13_lv_nmos w=4.5u l=0.13u
 XN5b M    AB   VSS VSS sg13_lv_nmos w=4.5u l=0.13u
 XP4a Z    NEXT VDD VDD sg13_lv_pmos w=2u l=0.13u         ; only holds Z, which rises through XP5

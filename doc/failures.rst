@@ -155,23 +155,30 @@ in the cells.
 
 4.9 Narrow pulses at ss_cold in the channel
    With the pulse width trimmed to 25% at tt by a 3 um NEXT device in the
-   NAND2 stack and a strong output NMOS, the channel band run at ss_cold
-   (code 3, edge 1) gave pulses of only 0.55 to 0.8 V. The stacked NMOS
-   slows more than the single devices that end the pulse at 1.08 V and
-   -20 C. A 4.5 um NEXT device gave full pulses at ss_cold but 28% to 29% at
-   tt. The slice now trims the width at tt with the output inverter and the
-   AB inverter, and the NEXT PMOS, which only holds Z high, is 2 um, which
-   lightens the phase lines.
+   NAND2 stack and a 5 um output PMOS, the channel band run at ss_cold
+   (code 3, edge 1) gave pulses of only 0.55 to 0.8 V. The stacked NMOS and
+   the output PMOS slow more at 1.08 V and -20 C than the devices that end
+   the pulse. A 4.5 um NEXT device gave pulses of 0.97 to 1.04 V at ss_cold
+   but 28% to 29% at tt. The output PMOS is now 6 um and the NMOS 8 um, and
+   the NEXT PMOS, which only holds Z high, is 2 um, which lightens the phase
+   lines and keeps the channel under 20 mW.
 
-4.10 First inverter tripping near the bottom of the converter swing
-   With a P/N of 2 in the first inverter the phase was high for only 34% of
-   the cycle at ss_cold, because the inverter tripped where Y flattens
-   against the tail node. The quadrature error over the first seeds of
-   ``review/divider_mismatch.sp`` at ss_cold reached 17 to 28 degrees, with a
-   sigma near 10 degrees. In seed 8 the converter outputs (Y) of the four
-   slices were within 2.6 degrees of their latch crossings, and the phases
-   spread by 10 degrees through the three inverters. The first inverter now
-   has a P/N of 3 (phase high 46% at tt, 59% at ss_cold, 64% at ss_hot).
+4.10 Quadrature error at ss_cold set by the CMOS stages
+   The differential slices remove the self-bias drift, but the quadrature
+   error of ``review/divider_mismatch.sp`` at ss_cold is still far above
+   its budget. Over 40 seeds the phase offsets have a sigma of 7.4 to 8.3
+   degrees, 5 seeds do not divide and only 3 stay under 4 degrees. The
+   channel mismatch bench at ss_cold divides in 1 of 3 samples. In seed 8 of
+   an earlier cut the converter outputs (Y) of the four slices crossed
+   within 2.6 degrees of their latch crossings, while the three inverters
+   from Y to PH took 199 to 210 degrees (230 to 240 ps) and spread the
+   phases by 10 degrees. These stages use 1 to 1.5 um devices at L of
+   0.13 um with little overdrive at 1.08 V, so every seed moves each stage's
+   delay by a few percent. Raising the first inverter's P/N from 2 to 3
+   centred its trip point in the Y swing (phase high 46% at tt, 59% at
+   ss_cold, 64% at ss_hot) but did not reduce the spread. Not fixed yet: the
+   stages after the converter need fewer and faster stages with devices of
+   L 0.2 um or more, within the 20 mW power limit.
 
 5. Benches
 ----------
