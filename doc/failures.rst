@@ -127,6 +127,59 @@ in the cells.
    swing near 0.45 V at 1.08 V (0.35 to 0.41 V at ss_cold in
    ``review/divider_clock.sp``).
 
+4.6 Converter output read against the wrong level
+   The first differential slice read the mirror-loaded pair output (Y) with
+   a plain inverter. Y balances at VDD less the Vgs of the PMOS load, which
+   with a 4 um load at 100 uA a side was near 0.3 V at tt and 0.2 V at
+   ss_cold, well below the inverter's trip point. Y then stayed above that
+   trip point for only 31% of the cycle at ss_cold and the NAND2 output never
+   released. A wider load lifts the balance level, but Y slews through its
+   whole swing, so the phase duty cycle still followed where the trip point
+   lay in that swing (13% to 26% pulse duty at tt for small changes of the
+   inverter ratio, 40% at ss_cold, 76% at ss_hot).
+
+4.7 Second stage copied from the mirror load
+   A PMOS common-source stage matched to the mirror load, sunk by half the
+   tail current, trips at the balance point at every corner. Its 150 uA sink
+   pulled the output down too slowly, so the output peaked at 0.81 V at tt
+   and the CMOS phase never switched. It was replaced by inverters.
+
+4.8 Pulse ended on the falling edge of its own phase
+   With the NAND2 of a phase and the next one, the pulse width is the high
+   time of the phase less a quarter period, so every rise and fall mismatch
+   of the converter lands in the duty cycle (4.6). The NAND2 now takes the
+   next phase and the inverse of the phase after it, so both pulse edges
+   come from rising phases and the same crossing direction of a converter.
+   Taking the complement one stage before the phase driver instead
+   shortened the pulse by that stage's delay (7.5% at tt).
+
+4.9 Narrow pulses at ss_cold in the channel
+   With the pulse width trimmed to 25% at tt by a 3 um NEXT device in the
+   NAND2 stack and a 5 um output PMOS, the channel band run at ss_cold
+   (code 3, edge 1) gave pulses of only 0.55 to 0.8 V. The stacked NMOS and
+   the output PMOS slow more at 1.08 V and -20 C than the devices that end
+   the pulse. A 4.5 um NEXT device gave pulses of 0.97 to 1.04 V at ss_cold
+   but 28% to 29% at tt. The output PMOS is now 6 um and the NMOS 8 um, and
+   the NEXT PMOS, which only holds Z high, is 2 um, which lightens the phase
+   lines and keeps the channel under 20 mW.
+
+4.10 Quadrature error at ss_cold set by the CMOS stages
+   The differential slices remove the self-bias drift, but the quadrature
+   error of ``review/divider_mismatch.sp`` at ss_cold is still far above
+   its budget. Over 40 seeds the phase offsets have a sigma of 7.4 to 8.3
+   degrees, 5 seeds do not divide and only 3 stay under 4 degrees. The
+   channel mismatch bench at ss_cold divides in 1 of 3 samples. In seed 8 of
+   an earlier cut the converter outputs (Y) of the four slices crossed
+   within 2.6 degrees of their latch crossings, while the three inverters
+   from Y to PH took 199 to 210 degrees (230 to 240 ps) and spread the
+   phases by 10 degrees. These stages use 1 to 1.5 um devices at L of
+   0.13 um with little overdrive at 1.08 V, so every seed moves each stage's
+   delay by a few percent. Raising the first inverter's P/N from 2 to 3
+   centred its trip point in the Y swing (phase high 46% at tt, 59% at
+   ss_cold, 64% at ss_hot) but did not reduce the spread. Not fixed yet: the
+   stages after the converter need fewer and faster stages with devices of
+   L 0.2 um or more, within the 20 mW power limit.
+
 5. Benches
 ----------
 
