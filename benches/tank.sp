@@ -31,7 +31,7 @@ XTK  SP SN TANKP TANKN B1 B0 NB VMID VDD 0 tank_core
 XLT  TANKP TANKN VDD inductor_ct ldiff=6.7n
 XDIV TANKP TANKN IP IN QP QN NB VCLK VDD 0 divider
 XBI  IBIAS NBN NBG VGM VCG NB VDD 0 bias
-XBF  NB VCLK VMID VP VDD 0 bias_far
+XBF  NB VCLK VMID VDD 0 bias_far
 
 * wire loads of the channel outside the drawn cells
 CWTP TANKP 0 6f      ; wire estimate, 50 um of Metal5 from tank to divider at 0.12 fF/um

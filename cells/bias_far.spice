@@ -2,7 +2,7 @@
 * bias_far.spice    Far-end diode and replica biases
 * ==============================================================================
 
-.subckt bias_far NB VCLK VMID VP VDD VSS
+.subckt bias_far NB VCLK VMID VDD VSS
 
 * far-end diode, fed across the 3 mm from the near-end mirror
 XMF  NB    NB    VSS VSS sg13_lv_nmos w=32u l=0.5u ng=16    ; 16 units at 25 uA, every far-end tail mirrors from here
@@ -10,11 +10,6 @@ XMF  NB    NB    VSS VSS sg13_lv_nmos w=32u l=0.5u ng=16    ; 16 units at 25 uA,
 * PMOS reference for the clock replica
 XMPS PG    NB    VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4      ; 100 uA
 XMPD PG    PG    VDD VDD sg13_lv_pmos w=16u l=0.3u ng=4     ; 4 um fingers at 25 uA
-
-* pulse slice PMOS gates, a replica of a slice PMOS at its own current density
-XMVS VP    NB    VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2      ; two mirror units, 50 uA
-XMVD VP    VP    VDD VDD sg13_lv_pmos w=5u l=0.13u          ; 10 uA/um, about 0.15 V overdrive as in the slices
-XCVP VP    VDD   cap_cmim w=10u l=10u                       ; 150 fF to the slice supply
 
 * divider clock gate, full-size replica of one clock device at its rest current
 * The replica runs at the clock device's own current so VCLK stays stiff while

@@ -28,7 +28,7 @@ XPB3 QN QP PH0 PH1 PH3 P3 NB VDD VSS pulse_buffer
 
 * bias, near end and far end, joined by one current line
 XBI  IBIAS NBN NBG VGM VCG NB VDD VSS bias
-XBF  NB VCLK VMID VP VDD VSS bias_far
+XBF  NB VCLK VMID VDD VSS bias_far
 
 * wire loads
 CWTP TANKP VSS 6f    ; wire estimate, 50 um of Metal5 from tank to divider at 0.12 fF/um

@@ -43,7 +43,7 @@ def plot_run(folder, target, cycles=4):
     plt.close(figure)
 
 
-BIAS_NODES = ("nbn", "nbg", "nb", "vgm", "vcg", "vclk", "vmid", "vp")
+BIAS_NODES = ("nbn", "nbg", "nb", "vgm", "vcg", "vclk", "vmid", "xdiv.gp")
 SETTLED_AT = 6e-9
 
 

@@ -34,7 +34,7 @@ XTK  LBP LBN TANKP TANKN B1 B0 NB VMID VDD 0 tank_core
 XLT  TANKP TANKN VDD inductor_ct ldiff=6.7n
 XDIV TANKP TANKN IP IN QP QN NB VCLK VDD 0 divider
 XBI  IBIAS NBN NBG VGM VCG NB VDD 0 bias
-XBF  NB VCLK VMID VP VDD 0 bias_far
+XBF  NB VCLK VMID VDD 0 bias_far
 CWNB NB 0 390f
 CWTP TANKP 0 6f
 CWTN TANKN 0 6f
@@ -50,14 +50,14 @@ IKICK 0 IP PULSE(0 20u 1.5n 20p 20p 100p 1)
 set num_threads=1
 tran 2p 30n 0 2p
 linearize
-write bias.raw v(nbn) v(nbg) v(nb) v(vgm) v(vcg) v(vclk) v(vmid) v(vp) v(xgm.gp) v(xgm.gn)
+write bias.raw v(nbn) v(nbg) v(nb) v(vgm) v(vcg) v(vclk) v(vmid) v(xdiv.gp) v(xgm.gp) v(xgm.gn)
 
 * Each node is averaged over 1 ns windows to remove the clock ripple. A node
 * has settled when every window from 6 ns on is within 1% of the last one.
 let step = 2e-12
 let span = floor(1e-9/step)
 let last = length(time)-1
-foreach node nbn nbg nb vgm vcg vclk vmid vp
+foreach node nbn nbg nb vgm vcg vclk vmid xdiv.gp
   let value = v($node)
   let final = mean(value[last-span,last])
   let early = mean(value[floor(6e-9/step),floor(6e-9/step)+span])

@@ -18,7 +18,7 @@ katydid-quad delivery AC review
 VDD   VDD 0 {vdd}
 IBIAS VDD IBIAS 100u
 XBI   IBIAS NBN NBG VGM VCG NB VDD 0 bias
-XBF   NB VCLK VMID VP VDD 0 bias_far
+XBF   NB VCLK VMID VDD 0 bias_far
 CWNB  NB 0 390f
 VB1   B1 0 {b1v*vdd}
 VB0   B0 0 {b0v*vdd}

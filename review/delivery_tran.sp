@@ -41,7 +41,7 @@ XTK  LBP LBN TANKP TANKN B1 B0 NB VMID VDD 0 tank_core
 XLT  TANKP TANKN VDD inductor_ct ldiff=6.7n
 XDIV TANKP TANKN IP IN QP QN NB VCLK VDD 0 divider
 XBI  IBIAS NBN NBG VGM VCG NB VDD 0 bias
-XBF  NB VCLK VMID VP VDD 0 bias_far
+XBF  NB VCLK VMID VDD 0 bias_far
 CWNB NB 0 390f
 CWTP TANKP 0 6f
 CWTN TANKN 0 6f

@@ -25,11 +25,6 @@ IR   vbias vclk 25u
 XMR  vclk  vclk vr 0 sg13_lv_nmos w=1u l=0.2u
 XRR  vr    0    0 rppd w=0.5u l=15u b=0
 
-* Slice PMOS gate bias, a replica for the bias cell
-XMVS vp    nb   0   0   sg13_lv_nmos w=4u l=0.5u ng=2    ; two mirror units, 50 uA
-XMVD vp    vp   vdp vdp sg13_lv_pmos w=5u l=0.13u     ; 10 uA/um, 0.15 V overdrive as a slice PMOS
-XCVP vp    vdp  cap_cmim w=10u l=10u           ; 150 fF to the slice supply
-
 * ------------------------------------------------------------------------------
 * Clock source, 100 ohm per side at VDD common mode
 * ------------------------------------------------------------------------------
@@ -50,10 +45,10 @@ XDIV ckp ckn ip in qp qn nb vclk vdd 0 divider
 Ikick 0 ip PULSE(0 20u 0.2n 20p 20p 100p 1)
 
 * A slice inverts, so each takes the complement of its phase, as in the top cell
-XB0  in ph1 ph0 p0 vp vdp 0 pulse_buffer
-XB1  qn ph2 ph1 p1 vp vdp 0 pulse_buffer
-XB2  ip ph3 ph2 p2 vp vdp 0 pulse_buffer
-XB3  qp ph0 ph3 p3 vp vdp 0 pulse_buffer
+XB0  ip in ph1 ph2 ph0 p0 nb vdp 0 pulse_buffer
+XB1  qp qn ph2 ph3 ph1 p1 nb vdp 0 pulse_buffer
+XB2  in ip ph3 ph0 ph2 p2 nb vdp 0 pulse_buffer
+XB3  qn qp ph0 ph1 ph3 p3 nb vdp 0 pulse_buffer
 
 XL0  p0 vdp 0 serializer_load
 XL1  p1 vdp 0 serializer_load
