@@ -360,3 +360,58 @@ in the cells.
    sit on the tank's skirt, saw the drift as an amplitude change. The
    coupling capacitor is now 150 fF and the bias rppd about 4 kohm, a time
    constant near 0.9 ns, and the same run gives -0.30%.
+
+8. Quadrature error under mismatch
+----------------------------------
+
+The quadrature error at ss_cold over the 40 seeds is missed after three
+attempts at the CML-to-CMOS conversion in the pulse slices. The divider is
+the same in all three. Each attempt is listed with its run and best figure.
+
+8.1 First attempt, self-biased inverters at mid-rail
+   Two AC-coupled self-biased inverters and an inverter per slice, each
+   slice reading one latch output. At 1.08 V in the slow corner the stages
+   gained about 1.3 at 2.4 GHz and never switched, so no seed divided and
+   the error could not be measured (``signoff run``, first cut, 180 degrees
+   printed for every seed). A block run at tt gave 0.7 to 7.0 degrees over
+   8 seeds (4.1).
+
+8.2 Second attempt, split-bias AC-coupled stages
+   Two AC-coupled stages whose NMOS gate was self-biased from the output
+   through 16 kohm and whose PMOS gate was held at a replica bias (VP) with
+   about 0.15 V of overdrive, then a split-bias phase stage, the NAND2 and
+   the output inverter. The slices switched at every corner. In
+   ``review/divider_mismatch.sp`` at ss_cold every one of the 40 seeds
+   divided, with a sigma of 4.2 to 4.4 degrees per output, 23 of 40 seeds
+   under 4 degrees and a worst of 17.8 degrees (seed 8). Removing the length
+   and width draws by parameter left 2.9 to 3.2 degrees over 26 seeds. Each
+   self-biased stage trips at the mean of its single-ended input, not at the
+   differential crossing, so a 10 mV gate offset moved the phase 0.6 to 1.2
+   degrees a stage, and seed 8 gave 2.7 degrees with the slices' draws
+   alone, 5.1 degrees with the divider's alone and 17.8 with both. In the
+   channel, the 16 kohm self-bias also needed far more than the 8 ns of
+   settling after the supply ramp, and the band runs at ss_hot and ss_cold
+   did not divide (outputs still growing 16 ns after the ramp). A plain
+   inverter after the split-bias stages first left the phase high only 40%
+   to 46% of the cycle at 1.08 V, since its trip point sat above the mean of
+   its input, and was replaced by a split-bias stage.
+
+8.3 Third attempt, differential mirror-loaded converters
+   A DC-coupled NMOS pair on a mirror tail with a PMOS mirror load compares
+   the two outputs of one latch, followed by three inverters, and the pulse
+   is gated by the next phase and the inverse of the phase after it (4.6 to
+   4.10). The channel divides from the supply ramp at every corner, but
+   under mismatch at ss_cold the phase offsets have a sigma of 7.4 to 8.3
+   degrees, 5 of 40 seeds do not divide and the worst seed reaches 25.2
+   degrees (``review/divider_mismatch.sp``). The converters cross within
+   2.6 degrees of their latch crossings, and the inverters after them set
+   the error (4.10).
+
+8.4 State
+   The third attempt is built, because it is the only one that divides at
+   every corner from power-up. The quadrature error and the mismatch
+   division rows stay on signoff/pending with the figures above and those
+   of the sign-off run. A converter whose gain stages use devices of L of
+   0.2 um or more, fewer of them, each with more overdrive, is the next
+   step. It must be paid for within the 20 mW power limit, which the
+   channel now meets with little margin.
