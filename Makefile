@@ -15,7 +15,7 @@ CHANNEL := $(filter-out %.limits.toml,$(CONFIGS))
 
 sim:
 	$(SIGNOFF) sim signoff/channel.toml typical --corner tt
-	$(PYTHON) -m quad.plot build/signoff/channel.sim.typical/spec/typical/tt build/plots/typical_outputs.png
+	$(PYTHON) -m quad.plot build/signoff/channel.sim.typical/spec/typical/tt doc/typical_outputs.png
 
 # Bias nodes after the supply ramp at ss_cold
 bias-plot: extract

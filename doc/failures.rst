@@ -180,6 +180,17 @@ in the cells.
    stages after the converter need fewer and faster stages with devices of
    L 0.2 um or more, within the 20 mW power limit.
 
+4.11 Runt pulses at ss_hot on the extracted core
+   With the differential slices and the extracted core, the band bench at
+   ss_hot (code 3, edge 0, 0.99 Vpp at the divider input, and code 0,
+   edge 0, 1.15 Vpp) gave output pulses of at most 0.2 V and no division.
+   The divider and slices alone at ss_hot gave 14.7% pulses at a 1.4 Vpp
+   clock and none at 1.0 Vpp (``review/divider_buffers.sp``), so the
+   NAND2's window, a quarter period less the gate delays, is too narrow at
+   1.08 V and 105 C once the divider slows with a smaller clock. A larger
+   clock coupling capacitor (216 fF) lowered the tank center and did not
+   restore division. Not fixed (signoff/pending).
+
 5. Benches
 ----------
 

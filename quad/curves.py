@@ -19,7 +19,7 @@ ROOT = review.ROOT
 DECK = ROOT / "benches" / "delivery.sp"
 CORNERS = ("tt", "ss_hot", "ff_cold")
 CODES = (0, 1, 2, 3)
-FREQUENCIES_GHZ = tuple(round(4.3 + 0.1 * step, 2) for step in range(13))
+FREQUENCIES_GHZ = tuple(round(4.4 + 0.2 * step, 2) for step in range(6))
 FIN_LINE = re.compile(r"^\.param fin=\S+", re.MULTILINE)
 FLOOR_VPP = 0.8
 

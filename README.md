@@ -1,6 +1,6 @@
 # katydid-quad
 
-katydid-quad is the quadrature lane clock of a multi-lane serial-link chip on IHP SG13G2. It receives the PLL's 4.8 GHz differential clock, carries it 3 mm across the chip on a TopMetal2 pair by CML inductive-peaking delivery, and gives a quarter-rate serializer four 2.4 GHz phases of 25% duty cycle. The delivery ports the bypass-mode distribution of Tian et al., "A Low Spur and Low Jitter Quadrature LO-Generator Using CML Inductive Peaking Technique for WLAN Transceiver" (Electronics, 2021, section 3.3), from 55 nm CMOS to sg13_lv MOS at 1.2 V. Every block is a hand-written SPICE subcircuit on the kit's devices, rppd resistors and cap_cmim capacitors. The inductors are lumped models with a Q of 10 at 4.8 GHz.
+katydid-quad is the quadrature lane clock of a multi-lane serial-link chip on IHP SG13G2. It receives the PLL's 4.8 GHz differential clock, carries it 3 mm across the chip on a TopMetal2 pair by CML inductive-peaking delivery, and gives a quarter-rate serializer four 2.4 GHz phases of 25% duty cycle. The delivery ports the bypass-mode distribution of Tian et al., "A Low Spur and Low Jitter Quadrature LO-Generator Using CML Inductive Peaking Technique for WLAN Transceiver" (Electronics, 2021, section 3.3), from 55 nm CMOS to sg13_lv MOS at 1.2 V. Every block is a hand-written SPICE subcircuit on the kit's devices, rppd resistors and cap_cmim capacitors. The gm driver and the tank core are drawn in Magic by the scripts in layout/, and every sign-off run simulates their extracted netlists. The inductors are lumped models with a Q of 10 at 4.8 GHz, outside the drawn core.
 
 ## Block diagram
 
@@ -8,9 +8,10 @@ katydid-quad is the quadrature lane clock of a multi-lane serial-link chip on IH
  near end                                        |  far end
  INP/INN -> receiver -> gm_driver ==== 3 mm TopMetal2 pair ====> tank_core -> divider -> pulse_buffer x4 -> P0..P3
             (CG, LC)    (open drain)     line_tm2                (cascode,     (two CML    (CML to CMOS,
-                                                                  bank, -gm)    latches)     AND of phases)
+                                                                  bank, -gm)    latches)     next AND NOT after)
                                                                   + inductor_ct (three taps, to VDD)
- IBIAS -> bias (mirror and replicas), feeds every block            B1 B0 -> bank code
+ IBIAS -> bias (diodes, replicas) ---- 400 uA across the 3 mm ---> bias_far (diode, replicas)
+                                                                  B1 B0 -> bank code
 ```
 
 ## Results
@@ -36,18 +37,22 @@ The table below is the last `signoff run signoff/channel.toml`, on the schematic
 | output edge displacement under 50 mVpp, 50 MHz supply ripple | at most 3 | 13.46 | ps | tt | 13.46 | 13.46 | missed on the schematic (stretch) |
 <!-- end of results -->
 
-The rows at typical (phase order, duty cycle and power) are met. The division rows fail at the slow corners, where the pulse slices do not switch, so the mismatch rows fail too. The third harmonic misses by 0.7 dB at the fast corner, and the project's own device-voltage check (`make runs`) finds 1.75 V across the cross-coupled pair there, above the 1.5 V rating. signoff/pending lists every open row with its figure and reason, and every part of the specification not yet built (the model, the drawn core, the planted faults and the datasheet). The design failures met so far are in doc/failures.rst and the review findings in doc/design_review.rst.
+The drawn core passes DRC, LVS and extraction, both of its rows are met at every corner and both of its planted faults are caught. On the channel, the typical rows (phase order, duty cycle, power), the divider input, the third harmonic, ringing and stability are met at every corner on the extracted core. Division fails at ss_hot, where the pulse slices' window is too narrow at 1.08 V and 105 C, and the quadrature error under mismatch at ss_cold misses after three attempts at the slice conversion. signoff/pending lists every open row with its figure and reason, and every part of the specification not yet built (the model, the model's planted fault and the datasheet). The design failures are in doc/failures.rst and the review findings, with the runs that cover them, in doc/design_review.rst.
 
 ## Use
 
-A fresh machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 and the `signoff` command. The project needs signoff for its sign-off and does not ship it. Python packages (numpy, scipy, pytest, matplotlib) come from requirements.txt, which .ci/run installs.
+A fresh machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Magic, KLayout, Netgen and the `signoff` command. The project needs signoff for its sign-off and does not ship it. Python packages (numpy, scipy, pytest, matplotlib) come from requirements.txt, which .ci/run installs.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the channel at typical (tt, 1.2 V, 27 C, 4.8 GHz, code 2), prints its figures and writes build/plots/typical_outputs.png |
+| `make sim` | runs the channel at typical (tt, 1.2 V, 27 C, 4.8 GHz, code 2), prints its figures and writes doc/typical_outputs.png |
+| `make layout` | draws gm_driver and tank_core with Magic into build/layout/ |
+| `make extract` | extracts both drawn cells into build/extracted/, for the review runs |
 | `make test` | runs pytest, `signoff run` on each configuration in signoff/ and `make runs` |
 | `make runs` | holds every sign-off run's device voltage (stress_v) below 1.5 V and its settling (settle_pct) within 1% |
 | `make review` | runs the block-level review decks at their corners and writes build/review/summary.txt |
-| `make table` | copies the last sign-off run's table into spec/ and this README |
+| `make curves` | sweeps the delivery bench over frequency for each bank code at tt, ss_hot and ff_cold into doc/divider_input_curves.png |
+| `make bias-plot`, `make pictures` | write doc/bias_settling_ss_cold.png and the layout pictures doc/layout_*.png |
+| `make table` | copies the last sign-off runs' tables into spec/ and this README |
 
 Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
