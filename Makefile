@@ -53,7 +53,7 @@ DRAWN   := gm_driver tank_core
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/drawing.tcl layout/extblock.py
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1
 	klayout -zz -r layout/extblock.py -rd gds=$@
