@@ -185,11 +185,16 @@ in the cells.
    ss_hot (code 3, edge 0, 0.99 Vpp at the divider input, and code 0,
    edge 0, 1.15 Vpp) gave output pulses of at most 0.2 V and no division.
    The divider and slices alone at ss_hot gave 14.7% pulses at a 1.4 Vpp
-   clock and none at 1.0 Vpp (``review/divider_buffers.sp``), so the
-   NAND2's window, a quarter period less the gate delays, is too narrow at
-   1.08 V and 105 C once the divider slows with a smaller clock. A larger
+   clock and none at 1.0 Vpp (``review/divider_buffers.sp``). A probe of
+   the 1.0 Vpp run showed the divider dividing with 0.35 V of latch swing
+   and the converter output swinging 0.22 to 0.9 V, but the CMOS phases
+   rising in about 100 ps, so within the quarter-period window the NAND2
+   output fell only to 0.4 V and the output inverter never switched. The
+   phase drivers are too weak for their load at 1.08 V and 105 C. A larger
    clock coupling capacitor (216 fF) lowered the tank center and did not
-   restore division. Not fixed (signoff/pending).
+   restore division. Not fixed (signoff/pending): stronger phase drivers
+   must be paid for within the 20 mW limit, which the channel meets with
+   0.2 mW to spare.
 
 5. Benches
 ----------
