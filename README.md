@@ -37,7 +37,7 @@ The table below is the last `signoff run signoff/channel.toml`, on the schematic
 | output edge displacement under 50 mVpp, 50 MHz supply ripple | at most 3 | 13.46 | ps | tt | 13.46 | 13.46 | missed on the schematic (stretch) |
 <!-- end of results -->
 
-The drawn core passes DRC, LVS and extraction, both of its rows are met at every corner and both of its planted faults are caught. On the channel, the typical rows (phase order, duty cycle, power), the divider input, the third harmonic, ringing and stability are met at every corner on the extracted core. Division fails at ss_hot, where the pulse slices' window is too narrow at 1.08 V and 105 C, and the quadrature error under mismatch at ss_cold misses after three attempts at the slice conversion. signoff/pending lists every open row with its figure and reason, and every part of the specification not yet built (the model, the model's planted fault and the datasheet). The design failures are in doc/failures.rst and the review findings, with the runs that cover them, in doc/design_review.rst.
+The drawn core passes DRC, LVS and extraction, both of its rows are met at every corner and both of its planted faults are caught. On the channel, the typical rows (phase order, duty cycle, power), the divider input and the third harmonic are met at every corner on the extracted core. Division fails in 7 of the 8 band runs at ss_hot and 3 of the 8 at ss_cold, where the pulse slices' CMOS phases are too slow at 1.08 V, the same slices put 1.6 V across a NAND2 device at ff_cold, and the quadrature error under mismatch at ss_cold misses after three attempts at the slice conversion. signoff/pending lists every open row with its figure and reason, and every part of the specification not yet built (the model, the model's planted fault and the datasheet). The design failures are in doc/failures.rst and the review findings, with the runs that cover them, in doc/design_review.rst.
 
 ## Use
 
