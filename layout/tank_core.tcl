@@ -56,24 +56,6 @@ proc mos {name x y w l nf {bottom 1} {bare 0}} {
     }
 }
 
-# Poly resistor, a narrow one with its pad metal2 lengthened outward for minimum area
-proc resistor {name x y w l} {
-    place rppd $name $x $y w $w l $l guard 0 bar 0
-    if {$w >= 1.0} { return }
-    set half [expr {$w / 2 - 0.07}]
-    set inner [expr {$l / 2 + 0.055}]
-    rect metal2 [expr {$x - $half}] [expr {$y + $inner}] [expr {$x + $half}] [expr {$y + $inner + 0.55}]
-    rect metal2 [expr {$x - $half}] [expr {$y - $inner - 0.55}] [expr {$x + $half}] [expr {$y - $inner}]
-}
-
-proc strip_x {x nf l k} { return [expr {$x + ($k - $nf / 2.0) * ($l + 0.38)}] }
-proc gate_x  {x nf l j} { return [expr {$x + ($j + 0.5 - $nf / 2.0) * ($l + 0.38)}] }
-
-# Diffusion runs 0.1 um past the contact strip at both ends to enclose the last cut
-proc tap {x1 x2 y} {
-    rect psd $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-    rect psc [expr {$x1 + 0.1}] [expr {$y - 0.15}] [expr {$x2 - 0.1}] [expr {$y + 0.15}]
-}
 
 # Dummy finger with every terminal tied through metal2 to the taps above and below
 proc dummy {name x y w l tap_offset} {
