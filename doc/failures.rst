@@ -419,9 +419,10 @@ the same in all three. Each attempt is listed with its run and best figure.
    4.10). The channel divides from the supply ramp at every corner, but
    under mismatch at ss_cold the phase offsets have a sigma of 7.4 to 8.3
    degrees, 5 of 40 seeds do not divide and the worst seed reaches 25.2
-   degrees (``review/divider_mismatch.sp``). The converters cross within
-   2.6 degrees of their latch crossings, and the inverters after them set
-   the error (4.10).
+   degrees (``review/divider_mismatch.sp``). In the channel's mismatch
+   bench (clean-clone sign-off run) 21 of 40 seeds divide, with 5.7 to
+   29.7 degrees. The converters cross within 2.6 degrees of their latch
+   crossings, and the inverters after them set the error (4.10).
 
 8.4 State
    The third attempt is built, because it is the only one that divides at
