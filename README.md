@@ -17,27 +17,34 @@ katydid-quad is the quadrature lane clock of a multi-lane serial-link chip on IH
 ## Results
 
 <!-- results: written by make table -->
-The table below is the last `signoff run signoff/channel.toml`, on the schematic netlists, as copied to spec/table.md.
+The table below is the last `signoff run signoff/channel.toml`, on the extracted gm_driver and tank_core with the schematics of the other cells, as copied to spec/table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 1 when P0, P1, P2, P3 rise in that order in each of 20 output cycles | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| lowest duty cycle of the four outputs, at half supply, over 20 output cycles | at least 23 | 24.96 | % | tt | 24.96 | 24.96 | met on the schematic |
-| highest duty cycle of the four outputs, at half supply, over 20 output cycles | at most 27 | 26.216 | % | tt | 26.216 | 26.216 | met on the schematic |
-| mean supply power over 20 output cycles, bias reference included | at most 20 | 15.627 | mW | tt | 15.627 | 15.627 | met on the schematic |
+| lowest duty cycle of the four outputs, at half supply, over 20 output cycles | at least 23 | 24.295 | % | tt | 24.295 | 24.295 | met on the schematic |
+| highest duty cycle of the four outputs, at half supply, over 20 output cycles | at most 27 | 25.61 | % | tt | 25.61 | 25.61 | met on the schematic |
+| mean supply power over 20 output cycles, bias reference included | at most 20 | 19.834 | mW | tt | 19.834 | 19.834 | met on the schematic |
 | 1 when every output runs at fin/2, in order, one pulse a cycle, over 20 output cycles after power-up | at least 1 | 0 |  | ss_cold code=0 edge=0 | 0 | 1 | missed on the schematic |
-| differential peak-to-peak swing at the divider clock input | at least 0.8 | 0.90941 | V | ss_hot code=3 edge=0 | 0.90941 | 2.2965 | met on the schematic |
-| third harmonic of the differential divider input against its fundamental | at most -35 | -34.263 | dBc | ff_cold code=0 edge=1 | -70.853 | -34.263 | missed on the schematic |
-| differential peak-to-peak on the tank from 10 ns to 12 ns after the kick | at most 20 | 0.0011316 | mV | ff_cold code=1 | 0.00088733 | 0.0011316 | met on the schematic |
-| the boosted tank decays at every corner and bank code | at most 20 | 11.998 | mV | ss_cold code=0 | 0.00088733 | 11.998 | met on the schematic |
-| mismatch_division | at least 1 | 0 |  | ss_cold sample 1 | 0 | 0 | missed on the schematic |
-| largest departure of an output's rising edge from its ideal 90-degree place | at most 4 | 180 | deg | ss_cold sample 1 | 180 | 180 | missed on the schematic |
+| differential peak-to-peak swing at the divider clock input | at least 0.8 | 1.0023 | V | ss_hot code=3 edge=0 | 1.0023 | 1.9898 | met on the schematic |
+| third harmonic of the differential divider input against its fundamental | at most -35 | -41.467 | dBc | ss_cold code=0 edge=1 | -65.956 | -41.467 | met on the schematic |
+| differential peak-to-peak on the tank from 10 ns to 12 ns after the kick | at most 20 | 8.6076 | mV | ff_cold code=0 | 6.0994 | 8.6076 | met on the schematic |
+| the boosted tank decays at every corner and bank code | at most 20 | 16.669 | mV | ss_cold code=0 | 2.0442 | 16.669 | met on the schematic |
+| mismatch_division | at least 1 | 0 |  | ss_cold sample 1 | 0 | 1 | missed on the schematic |
+| largest departure of an output's rising edge from its ideal 90-degree place | at most 4 | 180 | deg | ss_cold sample 1 | 5.6812 | 180 | missed on the schematic |
 | model divider-input amplitude against the transistors', 4.8 GHz | at most 10 |  | % |  |  |  | not measured |
 | additive jitter, 10 kHz to 10 MHz, an estimate from .noise | at most 50 |  | fs |  |  |  | not measured (stretch) |
-| output edge displacement under 50 mVpp, 50 MHz supply ripple | at most 3 | 13.46 | ps | tt | 13.46 | 13.46 | missed on the schematic (stretch) |
+| output edge displacement under 50 mVpp, 50 MHz supply ripple | at most 3 | 10.129 | ps | tt | 10.129 | 10.129 | missed on the schematic (stretch) |
+
+The table below is the last `signoff run signoff/core.toml`, on the extracted gm_driver and tank_core, as copied to spec/core_table.md.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| differential peak-to-peak at the divider clock input, fin = 5.2 - 0.15*(code+edge) GHz, drawn gm driver and tank core | at least 0.8 | 0.99147 | V | ss_hot code=3 edge=0 | 0.99147 | 1.9841 | met |
+| differential peak-to-peak on the tank 10 ns to 12 ns after a 100 mV differential kick, no input, drawn tank core | at most 20 | 14.967 | mV | ss_cold code=0 | 4.1256 | 14.967 | met |
 <!-- end of results -->
 
-The drawn core passes DRC, LVS and extraction, both of its rows are met at every corner and both of its planted faults are caught. On the channel, the typical rows (phase order, duty cycle, power), the divider input and the third harmonic are met at every corner on the extracted core. Division fails in 7 of the 8 band runs at ss_hot and 3 of the 8 at ss_cold, where the pulse slices' CMOS phases are too slow at 1.08 V, the same slices put 1.6 V across a NAND2 device at ff_cold, and the quadrature error under mismatch at ss_cold misses after three attempts at the slice conversion. signoff/pending lists every open row with its figure and reason, and every part of the specification not yet built (the model, the model's planted fault and the datasheet). The design failures are in doc/failures.rst and the review findings, with the runs that cover them, in doc/design_review.rst.
+The tables come from the clean-clone run of .ci/run that took 61 minutes on 8 cores. The drawn core passes DRC, LVS and extraction, both of its rows are met at every corner and both of its planted faults are caught. On the channel, the typical rows (phase order, duty cycle, power), the divider input, the third harmonic, ringing and stability are met at every corner on the extracted core, and every run settles within 0.4% (make runs). Division fails in 7 of the 8 band runs at ss_hot and 3 of the 8 at ss_cold, where the pulse slices' CMOS phases are too slow at 1.08 V, the same slices put 1.6 V across a NAND2 device at ff_cold, and the quadrature error under mismatch at ss_cold misses after three attempts at the slice conversion. signoff/pending lists every open row with its figure and reason, and every part of the specification not yet built (the model, the model's planted fault and the datasheet). The design failures are in doc/failures.rst and the review findings, with the runs that cover them, in doc/design_review.rst.
 
 ## Use
 
