@@ -359,12 +359,12 @@ in the cells.
    ss_hot, code 0, edge 0 against 1.20 Vpp with the schematic cells. Four of its
    16 runs miss, all at the slow corners. In the first cut, with a 10.8 um
    fixed MIM, a 9.2 um one raised the same run from 0.42 to 0.76 Vpp. The
-   fixed MIM is now 2 um square (6 fF), the bank units 4.0 and 5.65 um
-   square, since the wiring leaves the bank a smaller share of the tank, and
-   the source resistors 1.07 kohm, which brings the fast corner back under
-   2.0 Vpp at most edges. ``drive_input`` then gives 1.06 to 2.03 Vpp over
-   its 16 runs (``signoff sim signoff/core.toml delivery --corner
-   tt,ss_cold,ss_hot,ff_cold``).
+   fixed MIM is now 2 um square (6 fF). Since the wiring leaves the bank a
+   smaller share of the tank, the bank units are 4.58 and 6.45 um square and
+   the coil 6.7 nH, which puts the slow corners on the band centers
+   (``review/tank_centers.sp --extracted``), and the source resistors are
+   1.07 kohm. ``drive_input`` then gives 0.99 to 1.98 Vpp over its 16 runs
+   (clean-clone sign-off run, spec/core_table.md).
 
 7.9 Divider clock bias slow on the extracted tank
    On the extracted core the delivery bench at ss_cold, code 0, edge 0 gave
