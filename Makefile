@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CHANNEL := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim bias-plot curves test pytest signoff runs review table layout extract pictures clean
+.PHONY: sim bias-plot curves mismatch-plot test pytest signoff runs review table layout extract pictures clean
 
 # ------------------------------------------------------------------------------
 # Channel at typical, figures and output plot
@@ -26,6 +26,10 @@ bias-plot: extract
 curves: extract
 	$(PYTHON) -m quad.curves --jobs 4
 
+# Quadrature error of the 40 seeds of the last sign-off run, for the datasheet
+mismatch-plot:
+	$(PYTHON) -m quad.plot --seeds build/signoff/channel/spec/values.csv doc/quadrature_error_seeds.png
+
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
@@ -39,10 +43,16 @@ runs:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, which is then
+# printed whole, so the cores stay busy while the shorter one ends.
 signoff: layout
-	@status=0; for config in $(CHANNEL); do \
-	  $(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(CHANNEL); do \
+	  $(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CHANNEL); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Drawn core, GDS from the Magic scripts and pictures for the docs

@@ -13,7 +13,9 @@ katydid-quad band bench
 .csparam fin_cs={fin}
 .csparam tstop_cs={tstop}
 .csparam vdd_cs={vdd}
-.option method=gear reltol=1e-4
+* Amplitudes only, so 4 ps steps at a reltol of 1e-3: at tt the divider input
+* moved 0.8% from 2 ps at 1e-4, and the run took two thirds of the time.
+.option method=gear reltol=1e-3
 
 * supply from a 1 ns ramp, bias and bank code
 VDD   VDD 0 PWL(0 0 {ramp} {vdd})
@@ -35,7 +37,7 @@ IKICK 0 XDUT.IP PULSE(0 20u 1.5n 20p 20p 100p 1)
 .control
 set num_threads=1
 listing e > flat.txt
-tran 4p $&tstop_cs 0 2p
+tran 4p $&tstop_cs 0 4p
 write waves.raw v(p0) v(p1) v(p2) v(p3) v(xdut.tankp) v(xdut.tankn) v(vdd) i(vdd)
 linearize
 write stress.raw

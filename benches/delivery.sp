@@ -18,7 +18,9 @@ katydid-quad delivery bench
 .csparam fin_cs={fin}
 .csparam tstop_cs={tstop}
 .csparam vdd_cs={vdd}
-.option method=gear reltol=1e-4
+* Amplitudes only, so 4 ps steps at a reltol of 1e-3: at tt the divider input
+* moved 0.8% from 2 ps at 1e-4, and the run took two thirds of the time.
+.option method=gear reltol=1e-3
 
 * supply from a 1 ns ramp, bias and bank code
 VDD   VDD 0 PWL(0 0 {ramp} {vdd})
@@ -53,7 +55,7 @@ IKICK 0 IP PULSE(0 20u 1.5n 20p 20p 100p 1)
 
 .control
 set num_threads=1
-tran 4p $&tstop_cs 0 2p
+tran 4p $&tstop_cs 0 4p
 write waves.raw v(tankp) v(tankn)
 echo "fin_hz $&fin_cs" > params.txt
 echo "t_stop $&tstop_cs" >> params.txt

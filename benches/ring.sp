@@ -8,7 +8,7 @@ katydid-quad ring bench
 
 .param code=0
 .param fin={(5.125-0.15*code)*1e9}
-.param settle=8n cycles=20
+.param settle=5n cycles=20
 .param run={ceil(settle*fin+2*cycles)/fin}
 .param stop={run+0.75/fin} kick={stop+6n}
 .param tstop={kick+12n}
@@ -17,6 +17,7 @@ katydid-quad ring bench
 .csparam run_cs={run}
 .csparam kick_cs={kick}
 .csparam vdd_cs={vdd}
+* The ringing keeps 2 ps steps at a reltol of 1e-4: 4 ps at 1e-3 read it 2% low.
 .option method=gear reltol=1e-4
 
 * supply, bias and bank code

@@ -14,6 +14,7 @@ katydid-quad tank bench
 .csparam tstop_cs={tstop}
 .csparam kick_cs={kick}
 .csparam vdd_cs={vdd}
+* The ringing keeps 2 ps steps at a reltol of 1e-4: 4 ps at 1e-3 read it 2% low.
 .option method=gear reltol=1e-4
 
 * supply, bias and bank code

@@ -7,11 +7,13 @@ katydid-quad typical bench
 .include $ROOT/benches/fixture.spice
 
 .param fin=4.8e9 code=2
-.param settle=8n cycles=20
+.param settle=5n cycles=20
 .param tstop={settle+cycles*2/fin}
 .csparam fin_cs={fin}
 .csparam tstop_cs={tstop}
 .csparam vdd_cs={vdd}
+* Edge times need 2 ps steps: 4 ps moved one seed's quadrature error by
+* 0.2 degrees, where 1 ps moved it by 0.05.
 .option method=gear reltol=1e-4
 
 * supply, bias and bank code

@@ -71,14 +71,49 @@ def plot_bias(folder, target):
     plt.close(figure)
 
 
+def plot_seeds(values, target):
+    """Quadrature error of every mismatch seed, from a sign-off run's values.csv."""
+    from quad.table import TableError, read_values
+    try:
+        rows = read_values(values)
+    except TableError as error:
+        raise MeasureError(str(error)) from None
+    errors = rows.get("quadrature_error", [])
+    divides = {where: value for where, value, _ in rows.get("mismatch_division", [])}
+    if not errors or len(divides) != len(errors):
+        raise MeasureError(f"{values} has no quadrature_error and mismatch_division for every seed")
+    seeds = [int(where.split()[-1]) for where, _, _ in errors]
+    degrees = [value for _, value, _ in errors]
+    failed = [divides.get(where, 0) < 1 for where, _, _ in errors]
+    order = sorted(range(len(seeds)), key=lambda index: seeds[index])
+    figure, axis = plt.subplots(figsize=(7, 3))
+    shown = [min(degrees[index], 40) for index in order]
+    colors = ["lightgray" if failed[index] else "tab:blue" for index in order]
+    axis.bar(range(len(order)), shown, color=colors)
+    axis.set_xticks(range(len(order)), [str(seeds[index]) for index in order], fontsize=6)
+    axis.axhline(4, color="red", linewidth=0.8)
+    axis.set_ylim(0, 40)
+    axis.set_xlabel("seed (gray: does not divide, printed as 180 deg)")
+    axis.set_ylabel("quadrature error (deg)")
+    axis.set_title(f"{len(order)} seeds at ss_cold, {sum(failed)} do not divide", fontsize=10)
+    axis.grid(True, axis="y", linewidth=0.3)
+    figure.tight_layout()
+    target = pathlib.Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(target, dpi=80)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", help="run folder holding params.txt and waves.raw, or bias.raw")
+    parser.add_argument("folder", help="run folder holding params.txt and waves.raw, or bias.raw, or a values.csv")
     parser.add_argument("target", help="PNG to write")
     parser.add_argument("--bias", action="store_true", help="plot a bias settling run")
+    parser.add_argument("--seeds", action="store_true", help="plot the mismatch seeds of a values.csv")
     args = parser.parse_args(argv)
+    plot = plot_bias if args.bias else plot_seeds if args.seeds else plot_run
     try:
-        (plot_bias if args.bias else plot_run)(args.folder, args.target)
+        plot(args.folder, args.target)
     except MeasureError as error:
         print(f"plot: {error}", file=sys.stderr)
         return 1

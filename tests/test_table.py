@@ -1,0 +1,99 @@
+# ==============================================================================
+# test_table.py    Results tables for the README and the datasheet
+# ==============================================================================
+
+import json
+
+import pytest
+
+from quad import table
+
+LIMITS = """
+[[spec]]
+name   = "divider_input"
+figure = "band.input_vpp"
+min    = 0.8
+unit   = "V"
+
+[[spec]]
+name   = "division"
+figure = "band.divides"
+min    = 1
+
+[[spec]]
+name    = "supply_ripple"
+figure  = "ripple.edge_shift_ps"
+max     = 3
+unit    = "ps"
+stretch = true
+"""
+
+
+def make_build(root, values, statuses):
+    for config in ("channel", "core"):
+        spec = root / "build" / config / "spec"
+        spec.mkdir(parents=True)
+        lines = ["row,where,value,unit,netlist"]
+        lines += [f"{row},{where},{value},{unit},schematic" for row, where, value, unit in values.get(config, [])]
+        (spec / "values.csv").write_text("\n".join(lines) + "\n")
+        (spec / "table.md").write_text("| Row |\n|---|\n")
+        items = [{"name": name, "status": status, "text": ""} for name, status in statuses.get(config, {}).items()]
+        (root / "build" / config / "report.json").write_text(json.dumps({"checks": {"spec": {"items": items}}}))
+        (root / "signoff").mkdir(exist_ok=True)
+        (root / "signoff" / f"{config}.limits.toml").write_text(LIMITS if config == "channel" else "")
+    (root / "doc").mkdir()
+    for document in ("datasheet.rst", "design_note.rst"):
+        marks = table.ROWS_RUN_MARKS
+        extra = f"{table.CHARACTERISTICS_MARKS[0]}\n{table.CHARACTERISTICS_MARKS[1]}\n" if document == "datasheet.rst" else ""
+        (root / "doc" / document).write_text(f"Title\n\n{extra}{marks[0]}\nstale text\n{marks[1]}\ntail\n")
+    (root / "README.md").write_text(f"# x\n{table.README_MARKS[0]}\nstale text\n{table.README_MARKS[1]}\n")
+    return root
+
+
+AMPLITUDES = [("divider_input", "ss_hot code=3 edge=0", 1.0, "V"),
+              ("divider_input", "tt code=0 edge=0", 1.5, "V"),
+              ("divider_input", "tt code=3 edge=0", 1.7, "V"),
+              ("divider_input", "ff_cold code=0 edge=1", 2.0, "V")]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_typical_greatest_in_either_order(tmp_path, order):
+    root = make_build(tmp_path, {"channel": AMPLITUDES[::order]}, {"channel": {"divider_input": "pass"}})
+    assert table.main(root / "build", root) == 0
+    text = (root / "doc" / "datasheet.rst").read_text()
+    row = text.split("* - divider_input", 1)[1].split("* -", 1)[0]
+    cells = [line.strip()[2:] for line in row.splitlines() if line.strip().startswith("- ")]
+    assert cells[1:5] == ["1", "1.6", "2", "V"]
+    assert "stale text" not in text
+
+
+def test_flags_count_runs_and_status_follows_report(tmp_path):
+    values = {"channel": [("division", "tt code=0 edge=0", 1, ""), ("division", "ss_hot code=0 edge=0", 0, ""),
+                          ("supply_ripple", "tt", 10.1, "ps")]}
+    statuses = {"channel": {"division": "fail", "supply_ripple": "fail"}}
+    root = make_build(tmp_path, values, statuses)
+    assert table.main(root / "build", root) == 0
+    text = (root / "doc" / "design_note.rst").read_text()
+    assert "ss_hot, tt" in text
+    assert "stretch, missed" in text
+    assert "1 of 2 runs" in (root / "doc" / "datasheet.rst").read_text()
+
+
+def test_garbled_value_fails(tmp_path, capsys):
+    root = make_build(tmp_path, {"channel": [("divider_input", "tt", "1.2.3", "V")]}, {})
+    assert table.main(root / "build", root) == 1
+    assert "not a number" in capsys.readouterr().err
+
+
+def test_missing_report_fails(tmp_path, capsys):
+    root = make_build(tmp_path, {"channel": AMPLITUDES}, {})
+    (root / "build" / "core" / "report.json").unlink()
+    assert table.main(root / "build", root) == 1
+    assert "report.json is missing" in capsys.readouterr().err
+
+
+def test_missing_markers_fail(tmp_path, capsys):
+    root = make_build(tmp_path, {"channel": AMPLITUDES}, {})
+    (root / "doc" / "design_note.rst").write_text("no markers\n")
+    assert table.main(root / "build", root) == 1
+    assert "markers" in capsys.readouterr().err
