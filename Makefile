@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CHANNEL := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim bias-plot curves test pytest signoff runs review table layout extract pictures clean
+.PHONY: sim bias-plot curves yield test pytest signoff runs review table layout extract pictures clean
 
 # ------------------------------------------------------------------------------
 # Channel at typical, figures and output plot
@@ -25,6 +25,10 @@ bias-plot: extract
 # Divider input against frequency for each code at tt, ss_hot and ff_cold, for the datasheet
 curves: extract
 	$(PYTHON) -m quad.curves --jobs 4
+
+# Quadrature and division yield from mismatch sensitivities at ss_cold and ss_hot
+yield:
+	$(PYTHON) -m quad.yield_report --jobs 2
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

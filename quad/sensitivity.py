@@ -1,0 +1,477 @@
+# ==============================================================================
+# sensitivity.py    Edge-phase perturbation runs of divider and slices
+# ==============================================================================
+"""Shift one device's threshold, length or width and record the edge phases.
+
+Every MOS device of the divider and the pulse slice is read from its cell, so
+the runs follow whatever the cells hold.  Devices that are exact copies of one
+another (same terminals, model and sizes) share one run, and the four slices
+and the two latches share runs through the block's rotation symmetry, which
+is checked on the netlists before it is used.
+"""
+
+import argparse
+import concurrent.futures
+import hashlib
+import json
+import os
+import pathlib
+import re
+import resource
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+from quad import review
+from quad.measure import MeasureError, falling_edges, read_raw, rising_edges
+from quad.quadrature import kit_mismatch, sigmas
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECK = ROOT / "model" / "quadrature.sp"
+OUT = ROOT / "build" / "yield"
+
+FIN         = 4.8e9
+PERIOD      = 2 / FIN
+SETTLE      = 4e-9
+CYCLES      = 20
+OUTPUTS     = ("p0", "p1", "p2", "p3")
+PHASES      = ("ph0", "ph1", "ph2", "ph3")
+EDGES       = tuple(f"{node}_{kind}" for node in OUTPUTS + PHASES for kind in ("rise", "fall"))
+MOS_MODELS  = ("sg13_lv_nmos", "sg13_lv_pmos")
+PARAMETERS  = ("vt", "l", "w")
+
+# Steps in kit sigmas. The width draw is 4 nm on the whole device, which on
+# most devices moves a phase less than the simulator's resolution, so its
+# step is larger.
+STEP_SIGMAS = {"vt": 1.0, "l": 2.5, "w": 5.0}
+
+# Deck nets under a half clock period of delay: the latches trade places and
+# every slice takes the place of the next.
+ROTATION = {"ckp": "ckn", "ckn": "ckp", "ip": "qp", "qp": "in", "in": "qn", "qn": "ip"}
+ROTATION.update({f"ph{k}": f"ph{(k + 1) % 4}" for k in range(4)})
+ROTATION.update({f"p{k}": f"p{(k + 1) % 4}" for k in range(4)})
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+class SensitivityError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?\w*", text.lower())
+    if not match:
+        raise SensitivityError(f"{text!r} is not a SPICE number")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def element(line):
+    fields = line.split()
+    name = fields[0].lower()
+    positional = [field.lower() for field in fields[1:] if "=" not in field]
+    params = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
+    if name.startswith("x"):
+        return {"name": name, "nodes": positional[:-1], "model": positional[-1], "params": params}
+    return {"name": name, "nodes": positional[:2], "model": name[0], "params": {"value": " ".join(positional[2:])}}
+
+
+def subcircuit(path, cell):
+    """Ports and elements of one .subckt in a file."""
+    ports, body = None, []
+    for line in logical_lines(pathlib.Path(path).read_text()):
+        fields = line.split()
+        head = fields[0].lower()
+        if head == ".subckt" and fields[1].lower() == cell:
+            ports = [field.lower() for field in fields[2:] if "=" not in field]
+        elif head == ".ends" and ports is not None:
+            return ports, body
+        elif ports is not None and not head.startswith("."):
+            body.append(element(line))
+    raise SensitivityError(f"{path}: no subcircuit {cell}")
+
+
+def top_instances(path):
+    return {item["name"]: item for item in map(element, logical_lines(pathlib.Path(path).read_text()))
+            if item["name"].startswith("x")}
+
+
+def signature(item):
+    return item["model"], tuple(sorted(item["params"].items()))
+
+
+# ------------------------------------------------------------------------------
+# Exact symmetry
+# ------------------------------------------------------------------------------
+
+def copies(elements):
+    """MOS devices grouped by identical terminals, model and sizes."""
+    groups = {}
+    for item in elements:
+        if item["model"] in MOS_MODELS:
+            groups.setdefault((tuple(item["nodes"]), signature(item)), []).append(item["name"])
+    return list(groups.values())
+
+
+def automorphism(ports, elements, port_map):
+    """Element map of a subcircuit onto itself that carries ports as given, or None."""
+    nodes = dict(port_map)
+    used = set(nodes.values())
+    mapped = {}
+    pending = list(elements)
+    while pending:
+        progress = False
+        for item in list(pending):
+            fits = []
+            for other in elements:
+                if other["name"] in mapped.values() or signature(other) != signature(item):
+                    continue
+                if len(other["nodes"]) != len(item["nodes"]):
+                    continue
+                trial, ok = {}, True
+                for mine, theirs in zip(item["nodes"], other["nodes"]):
+                    known = nodes.get(mine, trial.get(mine))
+                    if known is None:
+                        if theirs in used or theirs in trial.values():
+                            ok = False
+                            break
+                        trial[mine] = theirs
+                    elif known != theirs:
+                        ok = False
+                        break
+                if ok:
+                    fits.append((other, trial))
+            if not fits:
+                return None
+            if len({tuple(other["nodes"]) for other, _ in fits}) == 1:
+                other, trial = fits[0]
+                mapped[item["name"]] = other["name"]
+                nodes.update(trial)
+                used.update(trial.values())
+                pending.remove(item)
+                progress = True
+        if not progress:
+            return None
+    return mapped
+
+
+def rotations(deck_instances):
+    """Rotation step of every divider device and the slice instance order."""
+    divider = deck_instances["xdiv"]
+    slices = sorted((item for item in deck_instances.values() if item["model"] == "pulse_buffer"),
+                    key=lambda item: item["name"])
+    if len(slices) != 4:
+        raise SensitivityError(f"deck has {len(slices)} pulse_buffer instances, expected 4")
+    by_nodes = {tuple(item["nodes"]): item["name"] for item in slices}
+    for position, item in enumerate(slices):
+        turned = tuple(ROTATION.get(node, node) for node in item["nodes"])
+        if by_nodes.get(turned) != slices[(position + 1) % 4]["name"]:
+            raise SensitivityError(f"{item['name']} does not rotate onto {slices[(position + 1) % 4]['name']}")
+    return divider, [item["name"] for item in slices]
+
+
+def divider_orbits(ports, elements, divider):
+    """Each divider device as (representative, rotation), exact or each its own."""
+    port_map = {}
+    for port, net in zip(ports, divider["nodes"]):
+        target = ROTATION.get(net, net)
+        port_map[port] = ports[divider["nodes"].index(target)]
+    step = automorphism(ports, elements, port_map)
+    devices = [item["name"] for item in elements if item["model"] in MOS_MODELS]
+    if step is None:
+        return {name: (name, 0) for name in devices}, False
+    orbits = {}
+    for name in devices:
+        if name in orbits:
+            continue
+        current = name
+        for turn in range(4):
+            orbits.setdefault(current, (name, turn))
+            current = step[current]
+        if current != name:
+            return {device: (device, 0) for device in devices}, False
+    return orbits, True
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+def device_size(item):
+    params = item["params"]
+    return {"w": spice_number(params.get("w", "0.35u")), "l": spice_number(params.get("l", "0.34u")),
+            "ng": int(spice_number(params.get("ng", "1"))), "m": int(spice_number(params.get("m", "1")))}
+
+
+# ------------------------------------------------------------------------------
+# Run plan
+# ------------------------------------------------------------------------------
+
+def plan(deck=DECK, kit=None):
+    """Devices, their symmetry and the perturbation runs of one corner."""
+    kit = kit or kit_mismatch(review.kit_root())
+    instances = top_instances(deck)
+    divider, slices = rotations(instances)
+    cells = {"divider": ROOT / "cells" / "divider.spice", "pulse_buffer": ROOT / "cells" / "pulse_buffer.spice"}
+    div_ports, div_elements = subcircuit(cells["divider"], "divider")
+    _, slice_elements = subcircuit(cells["pulse_buffer"], "pulse_buffer")
+    orbits, exact = divider_orbits(div_ports, div_elements, divider)
+
+    devices, sources = [], {}
+    for cell, owner, elements in (("divider", divider["name"], div_elements),
+                                  ("pulse_buffer", slices[0], slice_elements)):
+        first_copy = {name: group[0] for group in copies(elements) for name in group}
+        for item in elements:
+            if item["model"] not in MOS_MODELS:
+                continue
+            name = item["name"]
+            size = device_size(item)
+            if cell == "divider":
+                representative, turn = orbits[name]
+                placements = [(f"{owner}.{name}", turn)]
+            else:
+                representative = name
+                placements = [(f"{instance}.{name}", position) for position, instance in enumerate(slices)]
+            source = f"{owner}.{first_copy[representative]}"
+            sigma = sigmas(item["model"], size, kit)
+            devices.append({"cell": cell, "name": name, "model": item["model"], **size, "sigma": sigma,
+                            "source": source, "placements": placements})
+            sources.setdefault(source, (item["model"], size, sigma))
+
+    # copies and rotated devices have the sizes of their source
+    runs = [run_entry(source, model, size, parameter, STEP_SIGMAS[parameter] * sigma[parameter])
+            for source, (model, size, sigma) in sources.items() for parameter in PARAMETERS]
+    return {"devices": devices, "runs": runs, "divider_symmetry": exact, "slices": slices}
+
+
+def run_entry(path, model, size, parameter, step):
+    return {"label": f"{path}.{parameter}{'+' if step >= 0 else '-'}{abs(step):.3g}",
+            "path": path, "model": model, "parameter": parameter, "step": step, "size": size}
+
+
+def alter_line(run):
+    target = f"@n.{run['path']}.n{run['model']}"
+    if run["parameter"] == "vt":
+        return f"alter {target}[delvto]={run['step']:.6g}"
+    nominal = run["size"][run["parameter"]]
+    return f"alter {target}[{run['parameter']}]={nominal + run['step']:.6g}"
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def prepare(folder, corner, run):
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / "corner.inc").write_text(review.corner_include(corner))
+    shutil.copy(review.kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    review.cell_folder(folder / "cells", extracted=False)
+    (folder / "benches").symlink_to(ROOT / "benches")
+    text = DECK.read_text()
+    if run is not None:
+        if "* perturbation\n" not in text:
+            raise SensitivityError(f"{DECK} has no '* perturbation' line")
+        text = text.replace("* perturbation\n", alter_line(run) + "\n", 1)
+    (folder / DECK.name).write_text(text)
+
+
+def edge_phases(raw):
+    """Mean phase of each edge over the window, degrees of the output period."""
+    waves = read_raw(raw)
+    t = waves.time
+    half = waves.vector("v(vdd)")[0] / 2
+    start, stop = SETTLE, SETTLE + CYCLES * PERIOD
+    phases = {}
+    for node in OUTPUTS + PHASES:
+        v = waves.vector(f"v({node})")
+        for kind, finder in (("rise", rising_edges), ("fall", falling_edges)):
+            edges = finder(t, v, half)
+            edges = edges[(edges >= start) & (edges < stop)]
+            if len(edges) != CYCLES:
+                raise MeasureError(f"{raw}: {node} has {len(edges)} {kind} edges in {CYCLES} cycles")
+            turns = (edges - start) / PERIOD
+            if np.any(np.abs(np.diff(turns) - 1) > 0.25):
+                raise MeasureError(f"{raw}: {node} {kind} edges are not one a cycle")
+            phases[f"{node}_{kind}"] = float(np.mean(turns - np.arange(CYCLES)) * 360)
+        if node in OUTPUTS:
+            cycle = np.floor((t - start) / PERIOD)
+            peaks = [v[cycle == number].max() for number in range(CYCLES)]
+            phases[f"{node}_peak"] = float(np.mean(peaks) / (2 * half))
+    return phases
+
+
+def fingerprint(folder):
+    digest = hashlib.sha256()
+    for path in sorted(folder.glob("*.sp")) + sorted(folder.glob("*.inc")) + sorted((folder / "cells").glob("*")):
+        digest.update(path.name.encode() + path.read_bytes())
+    digest.update((ROOT / "benches" / "fixture.spice").read_bytes())
+    return digest.hexdigest()
+
+
+def simulate(folder, corner, run):
+    """Phases of one run, or why it has none, reused while deck, corner and cells are unchanged."""
+    kept = folder / "phases.json"
+    if kept.is_file():
+        record = json.loads(kept.read_text())
+        scratch = folder.with_name(folder.name + ".check")
+        prepare(scratch, corner, run)
+        same = record.get("fingerprint") == fingerprint(scratch)
+        shutil.rmtree(scratch)
+        if same:
+            return record["phases"], record.get("failure"), record.get("cpu", 0.0)
+    prepare(folder, corner, run)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                              env=dict(os.environ, PDK="ihp-sg13g2"))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    text = (folder / "run.log").read_text().lower()
+    if done.returncode != 0 or "simulation interrupted" in text or "error" in text and "no error" not in text:
+        raise SensitivityError(f"ngspice failed in {folder}; see run.log")
+
+    # A run whose outputs stop dividing is a result, not a failure of the flow
+    phases, failure = None, None
+    try:
+        phases = edge_phases(folder / "quadrature.raw")
+    except MeasureError as lost:
+        failure = str(lost).split(": ", 1)[-1]
+    (folder / "quadrature.raw").unlink()
+    kept.write_text(json.dumps({"fingerprint": fingerprint(folder), "phases": phases,
+                                "failure": failure, "cpu": cpu}))
+    return phases, failure, cpu
+
+
+def job(corner_name, label, run, out):
+    corner = review.corners()[corner_name]
+    folder = out / corner_name / re.sub(r"[^\w.+-]", "_", label)
+    return (label, *simulate(folder, corner, run))
+
+
+def wrap(angle):
+    return (angle + 180) % 360 - 180
+
+
+def measure(corner_name, runs, out=OUT, jobs=2):
+    """Baseline and perturbation runs; edge shifts in degrees, or why a run has none."""
+    todo = [("baseline", None)] + [(run["label"], run) for run in runs]
+    results, failures, cpu = {}, {}, 0.0
+    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(job, corner_name, label, run, out) for label, run in todo]
+        try:
+            for future in concurrent.futures.as_completed(futures):
+                label, phases, failure, seconds = future.result()
+                results[label] = phases
+                if failure:
+                    failures[label] = failure
+                cpu += seconds
+                print(f"sensitivity {corner_name}: {label} ({seconds:.0f} s){' ' + failure if failure else ''}",
+                      flush=True)
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+    base = results["baseline"]
+    if base is None:
+        raise SensitivityError(f"{corner_name}: the baseline does not divide ({failures['baseline']})")
+    shifts = {run["label"]: None if results[run["label"]] is None else
+              {edge: wrap(results[run["label"]][edge] - base[edge]) for edge in EDGES} for run in runs}
+    return base, shifts, failures, cpu
+
+
+def collect(corner_name, out=OUT, jobs=2, deck=DECK):
+    layout = plan(deck)
+    base, shifts, failures, seconds = measure(corner_name, layout["runs"], out, jobs)
+    for run in layout["runs"]:
+        run["shift"] = shifts[run["label"]]
+        if run["label"] in failures:
+            run["failure"] = failures[run["label"]]
+    record = {"corner": corner_name, "edges": list(EDGES), "settle": SETTLE, "cycles": CYCLES,
+              "period": PERIOD, "baseline": base, "runs": layout["runs"], "devices": layout["devices"],
+              "slices": layout["slices"], "divider_symmetry": layout["divider_symmetry"],
+              "run_seconds": seconds}
+    return record
+
+
+# ------------------------------------------------------------------------------
+# Linearity and symmetry checks
+# ------------------------------------------------------------------------------
+
+def linearity(corner_name, paths, out=OUT, jobs=2):
+    """Shifts of a few devices at one and two steps of both signs, and one rotated copy."""
+    layout = plan()
+    runs = []
+    for run in layout["runs"]:
+        if run["path"] in paths and run["parameter"] in ("vt", "l"):
+            runs += [run_entry(run["path"], run["model"], run["size"], run["parameter"], factor * run["step"])
+                     for factor in (-1, 2, -2)]
+    first, second = layout["slices"][:2]
+    for run in layout["runs"]:
+        if run["path"] in paths and run["path"].startswith(first + ".") and run["parameter"] == "vt":
+            turned = second + run["path"][len(first):]
+            runs.append(run_entry(turned, run["model"], run["size"], "vt", run["step"]))
+            break
+    base, shifts, failures, seconds = measure(corner_name, runs, out / "linearity", jobs)
+    return runs, shifts, seconds
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("corners", nargs="+")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--out", default=str(OUT))
+    parser.add_argument("--plan", action="store_true", help="list the runs and stop")
+    parser.add_argument("--linearity", nargs="*", metavar="DEVICE",
+                        help="linearity runs on these device paths (xb0.xm1 ...)")
+    args = parser.parse_args(argv)
+    out = pathlib.Path(args.out)
+    if args.plan:
+        layout = plan()
+        for run in layout["runs"]:
+            print(run["label"], "|", alter_line(run))
+        print(f"{len(layout['runs'])} runs, divider symmetry exact: {layout['divider_symmetry']}")
+        return 0
+    for corner in args.corners:
+        if args.linearity is not None:
+            runs, shifts, seconds = linearity(corner, args.linearity, out, args.jobs)
+            folder = out / "linearity"
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / f"{corner}.json").write_text(json.dumps({"runs": runs, "shifts": shifts,
+                                                               "run_seconds": seconds}, indent=1))
+            continue
+        try:
+            record = collect(corner, out, args.jobs)
+        except (SensitivityError, MeasureError) as failure:
+            print(f"sensitivity: {failure}", file=sys.stderr)
+            return 1
+        out.mkdir(parents=True, exist_ok=True)
+        (out / f"sensitivity_{corner}.json").write_text(json.dumps(record, indent=1))
+        print(f"sensitivity {corner}: {len(record['runs']) + 1} runs, {record['run_seconds'] / 60:.1f} min")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
