@@ -234,8 +234,12 @@ def corner_yield(record, kit, samples=2000, seed=1, limit=QERR_LIMIT):
     nominal = pulse_widths(base[rise], base[fall])[0]
     peak = np.array([record["baseline"][f"{output}_peak"] for output in OUTPUTS])
     minimum = nominal * (PEAK_LEVEL - 0.5) / np.maximum(peak - 0.5, 1e-9)
-    divided = divides(widths, minimum)
-    crossing = divides(widths, np.zeros(len(OUTPUTS)))
+    high_enough = divides(widths, minimum)
+
+    # The stepped runs found where a narrowing pulse stops crossing VDD/2
+    collapse = record.get("collapse") or {}
+    threshold = collapse.get("threshold") or 0.0
+    divided = divides(widths, np.full(len(OUTPUTS), threshold))
 
     absolute, centred = output_sigma(A, rise)
     contribution = (A[:, rise] - A[:, rise].mean(axis=1, keepdims=True)) ** 2
@@ -258,7 +262,9 @@ def corner_yield(record, kit, samples=2000, seed=1, limit=QERR_LIMIT):
         "qerr_yield": float(np.mean(divided & (errors <= limit))),
         "qerr_only_yield": float(np.mean(errors <= limit)),
         "division_yield": float(np.mean(divided)),
-        "crossing_yield": float(np.mean(crossing)),
+        "threshold": threshold,
+        "collapse": collapse,
+        "peak_yield": float(np.mean(high_enough)),
         "peak": peak,
         "width_nominal": nominal,
         "width_minimum": minimum,

@@ -46,6 +46,7 @@ PARAMETERS  = ("vt", "l", "w")
 # most devices moves a phase less than the simulator's resolution, so its
 # step is larger.
 STEP_SIGMAS = {"vt": 1.0, "l": 2.5, "w": 5.0}
+COLLAPSE_STEPS = (2, 3, 4, 5, 6)
 
 # Deck nets under a half clock period of delay: the latches trade places and
 # every slice takes the place of the next.
@@ -393,9 +394,20 @@ def measure(corner_name, runs, out=OUT, jobs=2):
     base = results["baseline"]
     if base is None:
         raise SensitivityError(f"{corner_name}: the baseline does not divide ({failures['baseline']})")
-    shifts = {run["label"]: None if results[run["label"]] is None else
-              {edge: wrap(results[run["label"]][edge] - base[edge]) for edge in EDGES} for run in runs}
+    shifts = {run["label"]: None if results[run["label"]] is None else state_shifts(results[run["label"]], base)
+              for run in runs}
     return base, shifts, failures, cpu
+
+
+def state_shifts(phases, base):
+    """Edge shifts against the baseline, less a flip of the divider's start state."""
+    shift = {edge: wrap(phases[edge] - base[edge]) for edge in EDGES}
+
+    # The start kick does not always win over a large step on a latch device,
+    # and the divider then starts in its other state, half an output period away.
+    if np.mean([abs(shift[f"{output}_rise"]) for output in OUTPUTS]) > 90:
+        shift = {edge: wrap(value - 180) for edge, value in shift.items()}
+    return shift
 
 
 def collect(corner_name, out=OUT, jobs=2, deck=DECK):
@@ -409,7 +421,46 @@ def collect(corner_name, out=OUT, jobs=2, deck=DECK):
               "period": PERIOD, "baseline": base, "runs": layout["runs"], "devices": layout["devices"],
               "slices": layout["slices"], "divider_symmetry": layout["divider_symmetry"],
               "run_seconds": seconds}
+    if not failures:
+        record["collapse"] = collapse(corner_name, record, out, jobs)
+        record["run_seconds"] += record["collapse"]["run_seconds"]
     return record
+
+
+# ------------------------------------------------------------------------------
+# Pulse collapse
+# ------------------------------------------------------------------------------
+
+def collapse(corner_name, record, out=OUT, jobs=2):
+    """Linear-model width at which a narrowing output stops crossing VDD/2.
+
+    The run that narrows one output fastest is repeated at growing steps until
+    that output's pulse is lost, and the threshold is taken halfway between
+    the model widths of the last step kept and the first step lost.
+    """
+    width = {output: (record["baseline"][f"{output}_fall"] - record["baseline"][f"{output}_rise"]) % 360
+             for output in OUTPUTS}
+    narrowing = []
+    for run in record["runs"]:
+        for output in OUTPUTS:
+            change = run["shift"][f"{output}_fall"] - run["shift"][f"{output}_rise"]
+            narrowing.append((-abs(change), run["label"], output, change, run))
+    _, label, output, change, chosen = min(narrowing, key=lambda item: item[0])
+    sign = 1 if change < 0 else -1
+    runs = [run_entry(chosen["path"], chosen["model"], chosen["size"], chosen["parameter"],
+                      sign * factor * chosen["step"]) for factor in COLLAPSE_STEPS]
+    _, shifts, failures, seconds = measure(corner_name, runs, out / "collapse", jobs)
+    model = [width[output] - factor * abs(change) for factor in COLLAPSE_STEPS]
+    lost = [run["label"] in failures for run in runs]
+    first = lost.index(True) if True in lost else len(lost)
+    if first == len(lost):
+        threshold, bound = model[-1], "kept at every step"
+    elif first == 0:
+        threshold, bound = model[0], "lost at the first step"
+    else:
+        threshold, bound = (model[first - 1] + model[first]) / 2, ""
+    return {"run": label, "output": output, "steps": list(COLLAPSE_STEPS), "model_width": model,
+            "lost": lost, "threshold": threshold, "bound": bound, "run_seconds": seconds}
 
 
 # ------------------------------------------------------------------------------
@@ -417,21 +468,37 @@ def collect(corner_name, out=OUT, jobs=2, deck=DECK):
 # ------------------------------------------------------------------------------
 
 def linearity(corner_name, paths, out=OUT, jobs=2):
-    """Shifts of a few devices at one and two steps of both signs, and one rotated copy."""
+    """Rising-edge shifts of a few devices at -2, -1, +1 and +2 steps, and one rotated copy."""
     layout = plan()
-    runs = []
-    for run in layout["runs"]:
-        if run["path"] in paths and run["parameter"] in ("vt", "l"):
-            runs += [run_entry(run["path"], run["model"], run["size"], run["parameter"], factor * run["step"])
-                     for factor in (-1, 2, -2)]
+    main = json.loads((out / f"sensitivity_{corner_name}.json").read_text())
+    single = {(run["path"], run["parameter"]): run["shift"] for run in main["runs"]}
+    chosen = [run for run in layout["runs"] if run["path"] in paths and run["parameter"] in ("vt", "l")]
+    runs = [run_entry(run["path"], run["model"], run["size"], run["parameter"], factor * run["step"])
+            for run in chosen for factor in (-2, -1, 2)]
     first, second = layout["slices"][:2]
-    for run in layout["runs"]:
-        if run["path"] in paths and run["path"].startswith(first + ".") and run["parameter"] == "vt":
-            turned = second + run["path"][len(first):]
-            runs.append(run_entry(turned, run["model"], run["size"], "vt", run["step"]))
-            break
-    base, shifts, failures, seconds = measure(corner_name, runs, out / "linearity", jobs)
-    return runs, shifts, seconds
+    turned = next((run for run in chosen if run["path"].startswith(first + ".") and run["parameter"] == "vt"), None)
+    if turned:
+        runs.append(run_entry(second + turned["path"][len(first):], turned["model"], turned["size"], "vt",
+                              turned["step"]))
+    _, shifts, _, seconds = measure(corner_name, runs, out / "linearity", jobs)
+
+    lines = [f"{corner_name}: rising-edge shifts (deg) at -2, -1, +1 and +2 steps"]
+    for run in chosen:
+        labels = [entry["label"] for entry in runs if entry["path"] == run["path"]
+                  and entry["parameter"] == run["parameter"]]
+        table = [shifts[labels[0]], shifts[labels[1]], single[(run["path"], run["parameter"])], shifts[labels[2]]]
+        for output in OUTPUTS:
+            values = [None if shift is None else shift[f"{output}_rise"] for shift in table]
+            lines.append(f"  {run['path']:12} {run['parameter']:2} {output}  "
+                         + "  ".join("   lost" if value is None else f"{value:7.3f}" for value in values))
+    if turned:
+        copy = shifts[runs[-1]["label"]]
+        source = single[(turned["path"], "vt")]
+        lines.append(f"{runs[-1]['path']} vt against {turned['path']} vt one output later:")
+        for index, output in enumerate(OUTPUTS):
+            later = OUTPUTS[(index + 1) % 4]
+            lines.append(f"  {later} {copy[f'{later}_rise']:7.3f}   {output} {source[f'{output}_rise']:7.3f}")
+    return "\n".join(lines) + "\n", seconds
 
 
 # ------------------------------------------------------------------------------
@@ -456,11 +523,9 @@ def main(argv=None):
         return 0
     for corner in args.corners:
         if args.linearity is not None:
-            runs, shifts, seconds = linearity(corner, args.linearity, out, args.jobs)
-            folder = out / "linearity"
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / f"{corner}.json").write_text(json.dumps({"runs": runs, "shifts": shifts,
-                                                               "run_seconds": seconds}, indent=1))
+            text, seconds = linearity(corner, args.linearity, out, args.jobs)
+            (out / "linearity" / f"{corner}.txt").write_text(text)
+            print(text + f"{seconds / 60:.1f} min")
             continue
         try:
             record = collect(corner, out, args.jobs)

@@ -31,15 +31,16 @@ SEED = 1
 
 
 def report(results, cpu_minutes):
+    steps = ", ".join(f"{name} {value:g} sigma" for name, value in sensitivity.STEP_SIGMAS.items())
     lines = [f"Quadrature error and division over {SAMPLES} mismatch samples (seed {SEED}), "
-             f"divider and four slices at 1.08 V, linear model of the edge phases", ""]
+             f"divider and four slices at 1.08 V, linear model of the edge phases", f"steps: {steps}", ""]
     for name, result in results.items():
         if result["lost"]:
             steps = ", ".join(f"{path} {parameter}" for path, parameter, _ in result["lost"][:6])
             lines += [
-                f"{name}: {len(result['lost'])} of {result['runs']} steps of one kit sigma or less stop "
-                f"division ({steps}{', ...' if len(result['lost']) > 6 else ''}), so the linear model "
-                f"does not hold and no yield is drawn",
+                f"{name}: {len(result['lost'])} of {result['runs']} single-device steps stop division "
+                f"({steps}{', ...' if len(result['lost']) > 6 else ''}), so the linear model does not hold "
+                f"and no yield is drawn",
                 "  pulse peak (fraction of VDD)  " + "  ".join(f"{value:5.2f}" for value in result["peak"]),
                 f"  first loss: {result['lost'][0][2]}",
                 "",
@@ -60,8 +61,10 @@ def report(results, cpu_minutes):
             f"{100 * result['first_yield']:.1f} % within {QERR_LIMIT:g} deg",
             f"  yield, error within {QERR_LIMIT:g} deg and dividing   {100 * result['qerr_yield']:.1f} %",
             f"  yield, error within {QERR_LIMIT:g} deg                {100 * result['qerr_only_yield']:.1f} %",
-            f"  yield, division (peak above 80% of VDD)   {100 * result['division_yield']:.1f} %",
-            f"  yield, every pulse crosses VDD/2          {100 * result['crossing_yield']:.1f} %",
+            f"  yield, division                           {100 * result['division_yield']:.1f} % "
+            f"(every pulse wider than {result['threshold']:.1f} deg in the model)",
+            f"  yield, every pulse peaks above 80% of VDD {100 * result['peak_yield']:.1f} %",
+            collapse_line(result["collapse"]),
             "  largest shares of the error variance: "
             + ", ".join(f"{name_} {100 * part:.0f}%" for part, name_ in result["share"][:6]),
             "",
@@ -69,7 +72,7 @@ def report(results, cpu_minutes):
     drawn = {name: result for name, result in results.items() if not result["lost"]}
     failed = [name for name in results if name not in drawn]
     if failed:
-        lines.append(f"worst corner {failed[0]}: division is lost within one kit sigma of one device")
+        lines.append(f"worst corner {failed[0]}: a single-device step stops division")
         lines.append(f"simulation CPU time {cpu_minutes:.1f} min")
         return "\n".join(lines) + "\n"
     lowest = worst(results, "qerr_yield")
@@ -79,13 +82,22 @@ def report(results, cpu_minutes):
     return "\n".join(lines) + "\n"
 
 
+def collapse_line(collapse):
+    if not collapse:
+        return "  no collapse runs: a pulse counts as lost only at zero model width"
+    steps = ", ".join(f"{step}x {'lost' if gone else 'kept'} ({width:.0f} deg)"
+                      for step, gone, width in zip(collapse["steps"], collapse["lost"], collapse["model_width"]))
+    note = f", {collapse['bound']}" if collapse.get("bound") else ""
+    return f"  collapse runs on {collapse['run']} ({collapse['output']}): {steps}{note}"
+
+
 def picture(results, path):
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
     top = max([result["errors"].max() for result in results.values() if not result["lost"]] + [0])
     bins = np.linspace(0, max(top, QERR_LIMIT * 1.5), 41)
     for name, result in results.items():
         if result["lost"]:
-            axes.plot([], [], " ", label=f"{name}, division lost within 1 sigma")
+            axes.plot([], [], " ", label=f"{name}, division lost, no draw")
             continue
         axes.hist(result["errors"], bins=bins, histtype="step", linewidth=1.4,
                   label=f"{name}, {100 * result['qerr_yield']:.0f}% yield")

@@ -74,7 +74,7 @@ def test_corner_yield_of_the_hand_case():
     # 80 deg at VDD/2 peaking at 95% of VDD: 80 * 0.3 / 0.45
     assert result["width_minimum"] == pytest.approx([80 * 0.3 / 0.45] * 4)
     assert result["division_yield"] == 1.0
-    assert result["crossing_yield"] == 1.0
+    assert result["peak_yield"] == 1.0
     assert 0 < result["qerr_yield"] <= 1
 
 
@@ -139,3 +139,31 @@ def test_worst_corner_in_both_orders(order):
 def test_division_needs_every_output_wide_enough():
     widths = np.array([[80, 80, 80, 80], [80, 29, 80, 80], [31, 31, 31, 31]])
     assert list(quadrature.divides(widths, [30] * 4)) == [True, False, True]
+
+
+# ------------------------------------------------------------------------------
+# Perturbation runs
+# ------------------------------------------------------------------------------
+
+def test_flipped_start_state_is_removed():
+    from quad import sensitivity
+    base = {edge: 10.0 for edge in sensitivity.EDGES}
+    flipped = {edge: 190.5 for edge in sensitivity.EDGES}
+    assert sensitivity.state_shifts(flipped, base)["p0_rise"] == pytest.approx(0.5)
+    straddling = dict(flipped, p1_rise=188.0, p2_rise=10.0 + 179.0, p3_rise=10.0 - 179.0)
+    shifted = sensitivity.state_shifts(straddling, base)
+    assert [shifted[f"p{k}_rise"] for k in range(4)] == pytest.approx([0.5, -2.0, -1.0, 1.0])
+
+
+def test_latch_pair_rotates_onto_its_twin(tmp_path):
+    from quad import sensitivity
+    cell = tmp_path / "pair.spice"
+    cell.write_text(".subckt pair A B T VSS\n"
+                    "XM1 A B T VSS sg13_lv_nmos w=2u l=0.13u\n"
+                    "XM2 B A T VSS sg13_lv_nmos w=2u l=0.13u\n"
+                    "XM3 T VSS VSS VSS sg13_lv_nmos w=4u l=0.5u\n"
+                    ".ends pair\n")
+    ports, elements = sensitivity.subcircuit(cell, "pair")
+    step = sensitivity.automorphism(ports, elements, {"a": "b", "b": "a", "t": "t", "vss": "vss"})
+    assert step == {"xm1": "xm2", "xm2": "xm1", "xm3": "xm3"}
+    assert sensitivity.automorphism(ports, elements, {"a": "t", "b": "a", "t": "b", "vss": "vss"}) is None
