@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CHANNEL := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim bias-plot curves mismatch-plot test pytest signoff runs review table layout extract pictures clean
+.PHONY: sim bias-plot curves mismatch-plot yield test pytest signoff runs review table layout extract pictures clean
 
 # ------------------------------------------------------------------------------
 # Channel at typical, figures and output plot
@@ -29,6 +29,10 @@ curves: extract
 # Quadrature error of the 40 seeds of the last sign-off run, for the datasheet
 mismatch-plot:
 	$(PYTHON) -m quad.plot --seeds build/signoff/channel/spec/values.csv doc/quadrature_error_seeds.png
+
+# Quadrature and division yield from mismatch sensitivities at ss_cold and ss_hot
+yield:
+	$(PYTHON) -m quad.yield_report --jobs 2
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
