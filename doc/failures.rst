@@ -432,3 +432,32 @@ the same in all three. Each attempt is listed with its run and best figure.
    0.2 um or more, fewer of them, each with more overdrive, is the next
    step. It must be paid for within the 20 mW power limit, which the
    channel now meets with little margin.
+
+9. Model and yield
+------------------
+
+9.1 Perturbation step that restarted the divider
+   A length step of -10 nm on one data device of the divider overrode the
+   start kick, the divider came up in its other state and every edge moved
+   by 180 degrees (``make yield``, ss_cold). The sensitivity runner now
+   removes a common 180 degree move, which the block's symmetry makes
+   exact.
+
+9.2 Common phase still drifting after 4 ns
+   In the perturbation deck the common phase of the four outputs drifted
+   about 1 degree in 4 ns after settling, with the bias mirror node, while
+   the differences between outputs moved under 0.1 degree. Every shift is
+   now taken against a baseline run over the same window, so the drift
+   cancels.
+
+9.3 One lost run stopped the whole sweep
+   The first runner gave up on every run when one perturbation stopped the
+   division. A run that loses division is now recorded as such and counts
+   towards the division yield.
+
+9.4 Convex converter sensitivities
+   The converter input device and the first inverter move the phase
+   unevenly with the sign of the threshold step (+1.31 against -0.84
+   degrees at one sigma at ss_cold), so one-sided steps overstate their
+   slope by about 20%. Not fixed; the model's sigma reads 5% to 10% above
+   the 40-seed run.
