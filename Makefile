@@ -24,7 +24,7 @@ bias-plot: extract
 
 # Divider input against frequency for each code at tt, ss_hot and ff_cold, for the datasheet
 curves: extract
-	$(PYTHON) -m quad.curves --jobs 4
+	$(PYTHON) -m quad.curves --jobs 3
 
 # Quadrature error of the 40 seeds of the last sign-off run, for the datasheet
 mismatch-plot:
