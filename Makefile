@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CHANNEL := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim bias-plot curves test pytest signoff runs review table layout extract pictures clean
+.PHONY: sim bias-plot curves model test pytest signoff runs review table layout extract pictures clean
 
 # ------------------------------------------------------------------------------
 # Channel at typical, figures and output plot
@@ -25,6 +25,14 @@ bias-plot: extract
 # Divider input against frequency for each code at tt, ss_hot and ff_cold, for the datasheet
 curves: extract
 	$(PYTHON) -m quad.curves --jobs 4
+
+# Model against the transistors at every corner, block runs and one channel run each
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold
+
+model: layout
+	@status=0; for corner in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim signoff/channel.toml model --corner $$corner || status=1; \
+	done; exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
