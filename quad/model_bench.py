@@ -17,7 +17,7 @@ import time
 import numpy as np
 
 from quad import model
-from quad.measure import settle_pct
+from quad.measure import MeasureError, settle_pct
 
 ROOT            = pathlib.Path(__file__).resolve().parent.parent
 DECKS           = ROOT / "model"
@@ -90,10 +90,11 @@ class Worker(threading.Thread):
         self.error = None
 
     def run(self):
+        # any failure stops the chain and is raised again by the main thread
         try:
             for step in self.steps:
                 step()
-        except (BenchError, model.ModelError) as error:
+        except Exception as error:
             self.error = error
 
 
@@ -199,7 +200,16 @@ def predict(folder):
 
 
 def jitter(folder, solution, channel):
-    """Additive jitter in fs of the delivery path, divider and slices, an estimate from .noise."""
+    """Additive jitter in fs, an estimate from .noise.
+
+    ngspice has no periodic noise analysis and its devices are silent in
+    transient, so each part's noise comes from .noise at one operating point.
+    The delivery path is taken at rest about the carrier, scaled by the tank's
+    large-signal over small-signal gain, over the model's crossing slope. The
+    divider at rest and one slice at its trip point are taken from 10 kHz to
+    10 MHz over the latch-output slope of the channel run. The parts add in
+    power.
+    """
     upper_f, upper = model.read_spectrum(folder / "delivery_upper.txt")
     lower_f, lower = model.read_spectrum(folder / "delivery_lower.txt")
     carrier = (model.band_power(upper_f - FIN, upper[:, 0], OFFSET_LOW, OFFSET_HIGH)
@@ -229,7 +239,7 @@ def jitter(folder, solution, channel):
     total = float(np.sqrt(sum(value ** 2 for value in parts_fs.values())))
     notes = [
         "jitter_fs: an estimate from .noise at operating points, since ngspice has no periodic noise "
-        f"analysis; delivery {parts_fs['delivery']:.2f} fs (tank noise 10 kHz to 10 MHz either side of "
+        f"analysis and its devices are silent in transient; delivery {parts_fs['delivery']:.2f} fs (tank noise 10 kHz to 10 MHz either side of "
         "the carrier, scaled to the large-signal tank gain, over the model's crossing slope), "
         f"divider {parts_fs['divider']:.2f} fs (latch output noise at rest), slices "
         f"{parts_fs['slices']:.2f} fs (input noise at the trip point, {trip['trip'] * 1e3:.2f} mV), "
@@ -254,7 +264,7 @@ def main():
         channel = simulate(folder, runner)
         solution, model_notes = predict(folder)
         jitter_total, jitter_notes = jitter(folder, solution, channel)
-    except (BenchError, model.ModelError) as error:
+    except (BenchError, model.ModelError, MeasureError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
 

@@ -202,3 +202,10 @@ def test_rppd_share_adds_named_sources_only():
         "onoise_total_r2_thermal": 4e-6,
     }
     assert model.rppd_share(parts) == pytest.approx(0.36)
+
+
+def test_bench_fit_fails_on_an_empty_run_folder(tmp_path):
+    from quad import model_bench
+
+    with pytest.raises(model.ModelError, match="transfer.txt is missing"):
+        model_bench.fit(tmp_path)
