@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CHANNEL := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim bias-plot curves mismatch-plot yield test pytest signoff runs review table layout extract pictures clean
+.PHONY: sim bias-plot curves mismatch-plot model yield test pytest signoff runs review table layout extract pictures clean
 
 # ------------------------------------------------------------------------------
 # Channel at typical, figures and output plot
@@ -33,6 +33,14 @@ mismatch-plot:
 # Quadrature and division yield from mismatch sensitivities at ss_cold and ss_hot
 yield:
 	$(PYTHON) -m quad.yield_report --jobs 2
+
+# Model against the transistors at every corner, block runs and one channel run each
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold
+
+model: layout
+	@status=0; for corner in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim signoff/channel.toml model --corner $$corner || status=1; \
+	done; exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
