@@ -20,8 +20,8 @@ XMPD PD    PD    VDD VDD sg13_lv_pmos w=32u l=0.3u ng=8     ; 4 um fingers at 50
 * Near-end mirror node
 * ------------------------------------------------------------------------------
 
-XMPN NB    PD    VDD VDD sg13_lv_pmos w=32u l=0.3u ng=8     ; 400 uA charges the tail gates within a few ns
-XMN  NB    NB    VSS VSS sg13_lv_nmos w=32u l=0.5u ng=16    ; 16 units, the receiver tails mirror from here
+XMPN NB    PD    VDD VDD sg13_lv_pmos w=16u l=0.3u ng=4     ; 200 uA charges the tail gates within a few ns
+XMN  NB    NB    VSS VSS sg13_lv_nmos w=16u l=0.5u ng=8     ; 8 units, the receiver tails mirror from here
 
 * gm tail mirror node
 * The diode is built of 4 um units, so the tail keeps its saturation at 1.08 V,
@@ -36,7 +36,7 @@ XMNG DG    NBG   VSS VSS sg13_lv_nmos w=32u l=0.5u ng=8     ; 8 units of 4 um at
 
 * The line lands on the far-end diode, a low-impedance node, so its 3 mm of
 * wire capacitance settles with that diode and not through a filter.
-XMPF IFAR  PD    VDD VDD sg13_lv_pmos w=32u l=0.3u ng=8     ; 400 uA, sixteen far-end units
+XMPF IFAR  PD    VDD VDD sg13_lv_pmos w=24u l=0.3u ng=6     ; 300 uA, twelve far-end units
 
 * ------------------------------------------------------------------------------
 * gm driver gate

@@ -5,7 +5,7 @@
 .subckt bias_far NB VCLK VMID VDD VSS
 
 * far-end diode, fed across the 3 mm from the near-end mirror
-XMF  NB    NB    VSS VSS sg13_lv_nmos w=32u l=0.5u ng=16    ; 16 units at 25 uA, every far-end tail mirrors from here
+XMF  NB    NB    VSS VSS sg13_lv_nmos w=24u l=0.5u ng=12    ; 12 units at 25 uA, every far-end tail mirrors from here
 
 * PMOS reference for the clock replica
 XMPS PG    NB    VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4      ; 100 uA

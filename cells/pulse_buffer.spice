@@ -22,14 +22,16 @@ Cw2  Y    VSS  2f
 * CMOS gain to full swing
 * ------------------------------------------------------------------------------
 
-* The first inverter must trip near the middle of the Y swing. With a P/N of 2
-* it tripped near the bottom at ss_cold, where Y flattens against the tail
-* node, and a few mV of offset there moved a phase by several degrees.
+* The first inverter sets the phase duty cycle from the slow Y swing. With a
+* P/N of 3 the phase was high for about 65% of the cycle at ss_hot, so the next
+* phase rose before the inverse of the one after had risen and the NAND2 window
+* closed. A P/N of 2 keeps the phase high for 35% to 45% of the cycle at every
+* corner.
 
 XN1a Y1   Y    VSS  VSS sg13_lv_nmos w=1u l=0.13u        ; small, Y slews slowly and the stage draws crowbar current
 XN1b Y1   Y    VSS  VSS sg13_lv_nmos w=1u l=0.13u        ; separate instances average the length draw
-XP1a Y1   Y    VDD  VDD sg13_lv_pmos w=3u l=0.13u        ; P/N of 3 trips near the middle of the Y swing
-XP1b Y1   Y    VDD  VDD sg13_lv_pmos w=3u l=0.13u
+XP1a Y1   Y    VDD  VDD sg13_lv_pmos w=2u l=0.13u        ; P/N of 2, phase high under half the cycle
+XP1b Y1   Y    VDD  VDD sg13_lv_pmos w=2u l=0.13u
 Cw3  Y1   VSS  2f
 
 XN2a Y2   Y1   VSS  VSS sg13_lv_nmos w=1.5u l=0.13u
@@ -73,13 +75,18 @@ XP5a Z    AB   VDD VDD sg13_lv_pmos w=7u l=0.13u         ; ends the pulse, wide 
 XP5b Z    AB   VDD VDD sg13_lv_pmos w=7u l=0.13u
 Cw8  Z    VSS  3f                                        ; wire estimate, 25 um of Metal2 at 0.12 fF/um
 
+* M must never float. When AB falls while NEXT is low, XN5 turning off drove
+* the isolated M to -0.28 V at ff_cold start-up, and XN4a then held 1.6 V.
+* The precharge holds M at VDD whenever XN5 is off.
+XP8  M    AB   VDD VDD sg13_lv_pmos w=0.5u l=0.13u       ; small, M has a quarter period to discharge before NEXT rises
+
 * ------------------------------------------------------------------------------
 * Output inverter into the serializer load
 * ------------------------------------------------------------------------------
 
-XN6a OUT  Z    VSS VSS sg13_lv_nmos w=8u l=0.13u         ; strong fall offsets the AB inverter's delay
-XN6b OUT  Z    VSS VSS sg13_lv_nmos w=8u l=0.13u
-XP6a OUT  Z    VDD VDD sg13_lv_pmos w=6u l=0.13u         ; full swing at ss_cold in a 25% pulse
-XP6b OUT  Z    VDD VDD sg13_lv_pmos w=6u l=0.13u
+XN6a OUT  Z    VSS VSS sg13_lv_nmos w=6.5u l=0.13u       ; strong fall offsets the AB inverter's delay, sets 25% at tt
+XN6b OUT  Z    VSS VSS sg13_lv_nmos w=6.5u l=0.13u
+XP6a OUT  Z    VDD VDD sg13_lv_pmos w=5.5u l=0.13u       ; full swing at ss_hot in a 20% pulse
+XP6b OUT  Z    VDD VDD sg13_lv_pmos w=5.5u l=0.13u
 
 .ends pulse_buffer
