@@ -92,9 +92,19 @@ REVIEW = [
 ]
 
 
-def prepare(deck, folder, corner, seed, extracted=False):
+def set_params(text, params):
+    """Give each named .param of a deck a new value, as in vpp=0.9."""
+    for name, value in params:
+        pattern = re.compile(rf"^(\.param\b[^\n]*?\s){re.escape(name)}=\S+", re.MULTILINE)
+        text, found = pattern.subn(rf"\g<1>{name}={value}", text)
+        if found != 1:
+            raise SystemExit(f"review: the deck sets .param {name} {found} times, expected once")
+    return text
+
+
+def prepare(deck, folder, corner, seed, extracted=False, params=()):
     """Copy a deck into its run folder; a channel bench gets the corner and $ROOT."""
-    text = deck.read_text()
+    text = set_params(deck.read_text(), params)
     bench = ".include corner.inc" not in text
     if bench:
         title, _, body = text.partition("\n")
@@ -124,18 +134,19 @@ def cell_folder(target, extracted):
         (target / cell.name).symlink_to(source)
 
 
-def run(deck, corner_name, out_root, seed=None, extracted=False):
+def run(deck, corner_name, out_root, seed=None, extracted=False, params=()):
     table = corners()
     if corner_name not in table:
         raise SystemExit(f"review: unknown corner {corner_name}")
     deck = pathlib.Path(deck).resolve()
     label = corner_name if seed is None else f"{corner_name}_seed_{seed}"
     label += "_extracted" if extracted else ""
+    label += "".join(f"_{name}_{value}" for name, value in params)
     folder = pathlib.Path(out_root) / deck.stem / label
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    bench = prepare(deck, folder, table[corner_name], seed, extracted)
+    bench = prepare(deck, folder, table[corner_name], seed, extracted, params)
     env = dict(os.environ, PDK="ihp-sg13g2")
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
@@ -176,13 +187,21 @@ def main(argv=None):
     parser.add_argument("--seed", type=int, help="draw mismatch with this seed")
     parser.add_argument("--extracted", action="store_true",
                         help="drawn cells from their extracted netlists (make extract)")
+    parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
+                        help="override one .param of the deck, as in vpp=0.9")
     parser.add_argument("--out", default=str(ROOT / "build" / "review"))
     args = parser.parse_args(argv)
+    params = []
+    for item in args.param:
+        name, equals, value = item.partition("=")
+        if not equals or not name or not value:
+            parser.error(f"--param takes NAME=VALUE, got {item!r}")
+        params.append((name, value))
     if args.all:
         return run_all(args.out)
     if not args.deck:
         parser.error("give a deck or --all")
-    folder, figures, failed = run(args.deck, args.corner, args.out, args.seed, args.extracted)
+    folder, figures, failed = run(args.deck, args.corner, args.out, args.seed, args.extracted, params)
     for line in figures:
         print(f"{pathlib.Path(args.deck).stem} {args.corner}: {line}")
     if failed or not figures:
