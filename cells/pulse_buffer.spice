@@ -25,13 +25,13 @@ Cw2  Y    VSS  2f
 * The first inverter sets the phase duty cycle from the slow Y swing. With a
 * P/N of 3 the phase was high for about 65% of the cycle at ss_hot, so the next
 * phase rose before the inverse of the one after had risen and the NAND2 window
-* closed. A P/N of 2 keeps the phase high for 35% to 45% of the cycle at every
-* corner.
+* closed. At 5.2 GHz a P/N of 2 left runt phases at ss_cold and one of 2.5 at
+* ss_hot. A P/N of 2.25 divides at both.
 
 XN1a Y1   Y    VSS  VSS sg13_lv_nmos w=1u l=0.13u        ; small, Y slews slowly and the stage draws crowbar current
 XN1b Y1   Y    VSS  VSS sg13_lv_nmos w=1u l=0.13u        ; separate instances average the length draw
-XP1a Y1   Y    VDD  VDD sg13_lv_pmos w=2u l=0.13u        ; P/N of 2, phase high under half the cycle
-XP1b Y1   Y    VDD  VDD sg13_lv_pmos w=2u l=0.13u
+XP1a Y1   Y    VDD  VDD sg13_lv_pmos w=2.25u l=0.13u     ; P/N of 2.25, phase high under half the cycle
+XP1b Y1   Y    VDD  VDD sg13_lv_pmos w=2.25u l=0.13u
 Cw3  Y1   VSS  2f
 
 XN2a Y2   Y1   VSS  VSS sg13_lv_nmos w=1.5u l=0.13u
@@ -56,12 +56,12 @@ Cw7  PH   VSS  8f                                        ; wire estimate, 70 um 
 * from rising phases and the converters' rise and fall mismatch stays out of
 * the duty cycle. Ending the pulse on the falling edge of PH gave 26% at tt,
 * 40% at ss_cold and 76% at ss_hot.
-XN7a AB   AFTER VSS VSS sg13_lv_nmos w=1.5u l=0.13u      ; its delay lengthens the pulse, so it matches the PH driver
-XN7b AB   AFTER VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-XN7c AB   AFTER VSS VSS sg13_lv_nmos w=1.5u l=0.13u
-XP7a AB   AFTER VDD VDD sg13_lv_pmos w=3.5u l=0.13u
-XP7b AB   AFTER VDD VDD sg13_lv_pmos w=3.5u l=0.13u
-XP7c AB   AFTER VDD VDD sg13_lv_pmos w=3.5u l=0.13u
+XN7a AB   AFTER VSS VSS sg13_lv_nmos w=1.25u l=0.13u        ; 5/6 of the PH driver, a lighter load on the phase line
+XN7b AB   AFTER VSS VSS sg13_lv_nmos w=1.25u l=0.13u        ; its extra delay lengthens the pulse at the slow corners
+XN7c AB   AFTER VSS VSS sg13_lv_nmos w=1.25u l=0.13u
+XP7a AB   AFTER VDD VDD sg13_lv_pmos w=3u l=0.13u
+XP7b AB   AFTER VDD VDD sg13_lv_pmos w=3u l=0.13u
+XP7c AB   AFTER VDD VDD sg13_lv_pmos w=3u l=0.13u
 Cw9  AB   VSS  2f
 
 * NEXT starts the output pulse, so it drives the device next to Z
@@ -86,7 +86,7 @@ XP8  M    AB   VDD VDD sg13_lv_pmos w=0.5u l=0.13u       ; small, M has a quarte
 
 XN6a OUT  Z    VSS VSS sg13_lv_nmos w=6.5u l=0.13u       ; strong fall offsets the AB inverter's delay, sets 25% at tt
 XN6b OUT  Z    VSS VSS sg13_lv_nmos w=6.5u l=0.13u
-XP6a OUT  Z    VDD VDD sg13_lv_pmos w=5.5u l=0.13u       ; full swing at ss_hot in a 20% pulse
-XP6b OUT  Z    VDD VDD sg13_lv_pmos w=5.5u l=0.13u
+XP6a OUT  Z    VDD VDD sg13_lv_pmos w=5u l=0.13u         ; full swing at ss_hot in a 20% pulse
+XP6b OUT  Z    VDD VDD sg13_lv_pmos w=5u l=0.13u
 
 .ends pulse_buffer
