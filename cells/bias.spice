@@ -8,13 +8,13 @@
 * Reference
 * ------------------------------------------------------------------------------
 
-* The reference diode drives only the PMOS feeder. The feeder runs at twice
-* the reference and its PMOS are short, so PD charges its mirror gates within
-* about 2 ns of the supply ramp. The tail loads hang on NB, which has its own
-* diode.
+* The reference diode drives only the PMOS feeder. The feeder runs at four
+* times the reference and its PMOS are short, so PD charges its mirror gates
+* within about 1 ns of the supply ramp. The tail loads hang on NB, which has
+* its own diode.
 XMR  IBIAS IBIAS VSS VSS sg13_lv_nmos w=16u l=1u ng=4      ; long, so PD follows IBIAS over the supply range
-XMRS PD    IBIAS VSS VSS sg13_lv_nmos w=32u l=1u ng=8      ; 200 uA into the PMOS diode
-XMPD PD    PD    VDD VDD sg13_lv_pmos w=16u l=0.3u ng=4     ; 4 um fingers at 50 uA, the PMOS unit
+XMRS PD    IBIAS VSS VSS sg13_lv_nmos w=64u l=1u ng=16     ; 400 uA into the PMOS diode
+XMPD PD    PD    VDD VDD sg13_lv_pmos w=32u l=0.3u ng=8     ; 4 um fingers at 50 uA, the PMOS unit
 
 * ------------------------------------------------------------------------------
 * Near-end mirror node

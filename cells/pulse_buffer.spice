@@ -26,7 +26,7 @@ Cw2  Y    VSS  2f
 * P/N of 3 the phase was high for about 65% of the cycle at ss_hot, so the next
 * phase rose before the inverse of the one after had risen and the NAND2 window
 * closed. At 5.2 GHz a P/N of 2 left runt phases at ss_cold and one of 2.5 at
-* ss_hot. A P/N of 2.25 divides at both.
+* ss_hot, and 2.25 sits between them.
 
 XN1a Y1   Y    VSS  VSS sg13_lv_nmos w=1u l=0.13u        ; small, Y slews slowly and the stage draws crowbar current
 XN1b Y1   Y    VSS  VSS sg13_lv_nmos w=1u l=0.13u        ; separate instances average the length draw
@@ -56,8 +56,8 @@ Cw7  PH   VSS  8f                                        ; wire estimate, 70 um 
 * from rising phases and the converters' rise and fall mismatch stays out of
 * the duty cycle. Ending the pulse on the falling edge of PH gave 26% at tt,
 * 40% at ss_cold and 76% at ss_hot.
-XN7a AB   AFTER VSS VSS sg13_lv_nmos w=1.25u l=0.13u        ; 5/6 of the PH driver, a lighter load on the phase line
-XN7b AB   AFTER VSS VSS sg13_lv_nmos w=1.25u l=0.13u        ; its extra delay lengthens the pulse at the slow corners
+XN7a AB   AFTER VSS VSS sg13_lv_nmos w=1.25u l=0.13u     ; 5/6 of the PH driver, a lighter load on the phase line
+XN7b AB   AFTER VSS VSS sg13_lv_nmos w=1.25u l=0.13u     ; its extra delay lengthens the pulse at the slow corners
 XN7c AB   AFTER VSS VSS sg13_lv_nmos w=1.25u l=0.13u
 XP7a AB   AFTER VDD VDD sg13_lv_pmos w=3u l=0.13u
 XP7b AB   AFTER VDD VDD sg13_lv_pmos w=3u l=0.13u
