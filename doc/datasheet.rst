@@ -34,7 +34,7 @@ The block diagram is shown below.
                (CG, LC)    (open drain)     line_tm2                (cascode,     (two CML    (CML to CMOS,
                                                                      bank, -gm)    latches)     next AND NOT after)
                                                                      + inductor_ct (three taps, to VDD)
-    IBIAS -> bias (diodes, replicas) ---- 400 uA across the 3 mm ---> bias_far (diode, replicas)
+    IBIAS -> bias (diodes, replicas) ---- 300 uA across the 3 mm ---> bias_far (diode, replicas)
                                                                      B1 B0 -> bank code
 
 2. Pins

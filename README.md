@@ -10,7 +10,7 @@ katydid-quad is the quadrature lane clock of a multi-lane serial-link chip on IH
             (CG, LC)    (open drain)     line_tm2                (cascode,     (two CML    (CML to CMOS,
                                                                   bank, -gm)    latches)     next AND NOT after)
                                                                   + inductor_ct (three taps, to VDD)
- IBIAS -> bias (diodes, replicas) ---- 400 uA across the 3 mm ---> bias_far (diode, replicas)
+ IBIAS -> bias (diodes, replicas) ---- 300 uA across the 3 mm ---> bias_far (diode, replicas)
                                                                   B1 B0 -> bank code
 ```
 
