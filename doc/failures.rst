@@ -192,9 +192,51 @@ in the cells.
    output fell only to 0.4 V and the output inverter never switched. The
    phase drivers are too weak for their load at 1.08 V and 105 C. A larger
    clock coupling capacitor (216 fF) lowered the tank center and did not
-   restore division. Not fixed (signoff/pending): stronger phase drivers
-   must be paid for within the 20 mW limit, which the channel meets with
-   0.2 mW to spare.
+   restore division. The phase drivers were not the cause (4.12).
+
+4.12 Phase duty cycle set by the first inverter's trip point
+   The converter output Y is a slow sine of about 0.2 to 0.95 V whose
+   center follows the PMOS load's Vgs, while the first inverter trips where
+   its P/N ratio puts it, and each later stage that does not reach the rails
+   narrows the phase further. With a P/N of 3 the phase was high for about
+   65% of the cycle at ss_hot, so the next phase rose before the inverse of
+   the one after had risen and the NAND2 window closed (4.11). A P/N of 2
+   restored ss_hot but left runt phases at ss_cold at 5.2 GHz, and 2.5
+   failed ss_hot at 5.2 GHz again. The first inverter is now at a P/N of
+   2.25 and the AB inverter is lighter (1.25 um and 3 um), which divides in
+   every ss_hot band run and in 7 of 8 at ss_cold (``signoff sim ... band``
+   on the slices' final cut). The margin is thin at both slow corners, and
+   the duty cycle at tt rose to 25.6% to 26.6%.
+
+4.13 Channel and block deck apart at ss_cold, 5.2 GHz
+   In the channel at ss_cold, code 0, edge 0 the low level of Y sits about
+   30 mV higher than in the divider and slices alone, the phase rises about
+   20 ps later and is high for only 34% of the cycle, and all four outputs
+   are runt pulses. The block deck divides there at 1.6 Vpp (22.6% to 24.5%
+   pulses). Not fixed (signoff/pending): a converter whose output does not
+   depend on an inverter's trip point is needed.
+
+4.14 NAND2 stack node left floating
+   At ff_cold the upper NMOS of the NAND2 stack held 1.60 V. During start-up
+   the node between the two stacked devices was left floating, and when the
+   inverse of the phase after fell, turning its NMOS off pushed that node to
+   -0.28 V while the NAND2 output sat at 1.32 V. A 0.5 um PMOS now precharges
+   the node to VDD whenever the lower NMOS is off. The worst slice device at
+   ff_cold is then that PMOS at 1.47 V.
+
+4.15 Bias trims that broke settling
+   Cutting the VCG replica to 225 uA left VCG 0.93% from its final value
+   6 ns after the supply ramp at ss_cold, and cutting the PD feeder to
+   200 uA left VCLK 1.22% away (``review/bias_settling.sp``). Both were
+   reverted. The near-end NB diode (200 uA) and the far-end feed (300 uA
+   into 12 units) were trimmed, which with the slice changes brings the
+   power at typical to 19.23 mW.
+
+4.16 Keeper across the two slices of one latch
+   A cross-coupled keeper between the first stages of the two slices on one
+   latch made them complementary, but in the channel at ss_cold, 5.2 GHz it
+   split the phases into 57% and 28% pairs and the channel did not divide.
+   It was dropped.
 
 5. Benches
 ----------
@@ -424,7 +466,15 @@ the same in all three. Each attempt is listed with its run and best figure.
    29.7 degrees. The converters cross within 2.6 degrees of their latch
    crossings, and the inverters after them set the error (4.10).
 
-8.4 State
+8.4 Slices after the division fix
+   The trip-point changes of 4.12 and 4.14 keep the converter pair and
+   leave the stages after it at L of 0.13 um, so they are not a fourth
+   attempt at the error. In ``review/divider_mismatch.sp`` at ss_cold, 18
+   of the 40 seeds were run (1 to 10, 15 to 18 and 28 to 31), and all 18
+   divide, with sigmas against P0 of 6.0 degrees (P1), 7.9 (P2) and 8.6
+   (P3), a worst of 18.6 degrees (seed 8) and no seed under 4 degrees.
+
+8.5 State
    The third attempt is built, because it is the only one that divides at
    every corner from power-up. The quadrature error and the mismatch
    division rows stay on signoff/pending with the figures above and those
@@ -461,3 +511,32 @@ the same in all three. Each attempt is listed with its run and best figure.
    degrees at one sigma at ss_cold), so one-sided steps overstate their
    slope by about 20%. Not fixed; the model's sigma reads 5% to 10% above
    the 40-seed run.
+
+9.5 Standard cells missing in the command bench
+   The model's channel deck stopped at an unknown subcircuit
+   (sg13g2_nand2_2), because a command bench gets only the header and its
+   listed cells, not the standard cells that plain decks are given. The
+   deck includes the kit's standard-cell netlist itself.
+
+9.6 Slice noise from an output at a rail
+   The slice's trip point taken from a 0.5 mV DC step left the output at a
+   rail, since the chain gains thousands, and the slice's jitter share came
+   out 70 times too high at ss_cold. The bench now refines the trip point to
+   1 uV and checks that the output sits within 5% of VDD/2 before the noise
+   run.
+
+9.7 Unstable root of the amplitude equation
+   With a boost pair strong enough to oscillate the tank alone, the root
+   finder returned 3.4 mV instead of 0.82 V. The solver now scans the core
+   table and refines the largest root.
+
+9.8 Noise totals of the OSDI resistor
+   The rppd model lists a per-device total in the .noise output that is not
+   the sum of its sources (6.56 uV against 2.99 uV). Only the named sources
+   are added.
+
+9.9 ngspice plots after noise runs
+   After dc and op runs ``setplot noise1`` pointed at no plot, and vectors
+   made with ``let`` were lost with the next analysis. The decks call
+   ``setplot previous`` after each noise run and set their vectors again
+   after each analysis.
