@@ -124,8 +124,10 @@ the tt value, or the median of the tt runs where a row has several. Rows that
 are 1 when the function works are given as the number of runs in which it
 did. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, wcs
 passives), ss_hot (1.08 V, 105 C, wcs passives) and ff_cold (1.32 V, -20 C,
-bcs passives). Every figure comes from transistors on the netlist named in
-the last column, except the two model rows.
+bcs passives). A mismatch seed that does not divide prints a
+quadrature error of 180 degrees, which the Typ and Max columns include.
+Every figure comes from transistors on the netlist named in the last
+column, except the two model rows.
 
 .. characteristics: written by make table
 
@@ -151,113 +153,113 @@ the last column, except the two model rows.
      - extracted core, other cells schematic
    * - duty_low
      - tt, 4.8 GHz, code 2, at VDD/2
-     - 24.29
-     - 24.29
-     - 24.29
+     - 25.59
+     - 25.59
+     - 25.59
      - %
      - at least 23 %
      - extracted core, other cells schematic
    * - duty_high
      - tt, 4.8 GHz, code 2, at VDD/2
-     - 25.61
-     - 25.61
-     - 25.61
+     - 26.63
+     - 26.63
+     - 26.63
      - %
      - at most 27 %
      - extracted core, other cells schematic
    * - power
      - tt, 4.8 GHz, code 2, bias reference included
-     - 19.83
-     - 19.83
-     - 19.83
+     - 19.23
+     - 19.23
+     - 19.23
      - mW
      - at most 20 mW
      - extracted core, other cells schematic
    * - division
      - four corners, both band edges of every code, from a supply ramp
      - ..
-     - 22 of 32 runs
+     - 31 of 32 runs
      - ..
      - ..
      - at least 1
      - extracted core, other cells schematic
    * - divider_input
      - four corners, both band edges of every code
-     - 1.002
-     - 1.509
-     - 1.99
+     - 0.9841
+     - 1.508
+     - 1.986
      - V
      - at least 0.8 V
      - extracted core, other cells schematic
    * - third_harmonic
      - four corners, both band edges of every code
-     - -65.96
-     - -47.35
-     - -41.47
+     - -63.77
+     - -47.39
+     - -41.79
      - dBc
      - at most -35 dBc
      - extracted core, other cells schematic
    * - ringing
      - ff_cold, every code, 10 ns to 12 ns after a 100 mV kick
-     - 6.099
-     - 7.111
-     - 8.608
+     - 5.842
+     - 6.794
+     - 8.195
      - mV
      - at most 20 mV
      - extracted core, other cells schematic
    * - stability
      - four corners, every code, 10 ns to 12 ns after a 100 mV kick
-     - 2.044
-     - 6.679
-     - 16.67
+     - 1.804
+     - 6.396
+     - 16.12
      - mV
      - at most 20 mV
      - extracted core, other cells schematic
    * - mismatch_division
      - ss_cold, 40 seeds, 4.8 GHz, code 2
      - ..
-     - 21 of 40 runs
+     - 30 of 40 runs
      - ..
      - ..
      - at least 1
      - extracted core, other cells schematic
    * - quadrature_error
      - ss_cold, 40 seeds, 4.8 GHz, code 2
-     - 5.681
-     - 24.95
+     - 2.669
+     - 19.78
      - 180
      - deg
      - at most 4 deg
      - extracted core, other cells schematic
    * - model_amplitude
      - four corners, 4.8 GHz, code 2
-     - ..
-     - not measured
-     - ..
+     - 0.2515
+     - 1.97
+     - 6.211
      - %
      - at most 10 %
      - model against the extracted core
    * - jitter
      - four corners, 10 kHz to 10 MHz, an estimate from .noise
-     - ..
-     - not measured
-     - ..
+     - 8.588
+     - 11.38
+     - 18.5
      - fs
      - at most 50 fs
      - model, .noise estimate
    * - supply_ripple
      - tt, 50 mVpp at 50 MHz on VDD
-     - 10.13
-     - 10.13
-     - 10.13
+     - 10.48
+     - 10.48
+     - 10.48
      - ps
      - at most 3 ps
      - extracted core, other cells schematic
    * - drive_input
      - four corners, both band edges of codes 0 and 3
-     - 0.9915
-     - 1.49
-     - 1.984
+     - 0.9743
+     - 1.494
+     - 1.982
      - V
      - at least 0.8 V
      - extracted core, divider schematic
@@ -284,14 +286,16 @@ signoff/core.toml swept in frequency, extracted core).
 
 .. image:: divider_input_curves.png
 
-The four outputs and the divider input at typical are shown below (``make
-sim``, the typical bench at tt).
+The four outputs and the divider input at typical are shown below, plotted
+by quad/plot.py (as ``make sim`` does) from the typical run of the
+clean-clone sign-off run.
 
 .. image:: typical_outputs.png
 
 The quadrature error of each of the 40 mismatch seeds at ss_cold is shown
-below (``make mismatch-plot``, from the mismatch bench of the last sign-off
-run).
+below (``make mismatch-plot``, from the mismatch bench of the clean-clone
+sign-off run). Seeds that do not divide are printed as 180 degrees and
+drawn in gray.
 
 .. image:: quadrature_error_seeds.png
 
@@ -470,14 +474,14 @@ simulated, and the row's status.
      - missed, listed in signoff/pending
    * - model_amplitude
      - signoff/channel.toml
-     - none
-     - 0
+     - ff_cold, ss_cold, ss_hot, tt
+     - 4
      - model against the extracted core
-     - missed, listed in signoff/pending
+     - met
    * - jitter
      - signoff/channel.toml
-     - none
-     - 0
+     - ff_cold, ss_cold, ss_hot, tt
+     - 4
      - model, .noise estimate
      - not run
    * - supply_ripple

@@ -139,14 +139,15 @@ run.
 4. Open items
 -------------
 
-Division at the slow corners, the mismatch rows and the device voltage of
-the slices' NAND2 at ff_cold are the open items of the design, with their
-figures in signoff/pending and their attempts in doc/failures.rst 8. The
-quadrature error at ss_cold is the main figure of the specification and is
-missed. The divider's own mismatch and the converters both contribute to
-it, and an untrimmed 4 degree limit at 1.08 V needs the conversion to be
-redesigned with larger devices at a power the 20 mW limit leaves little room
-for.
+Division at ss_cold, code 0, edge 0 and the two mismatch rows are the open
+items of the design, with their figures in signoff/pending and their
+attempts in doc/failures.rst 4 and 8. The quadrature error at ss_cold is
+the main figure of the specification and is missed. The CMOS stages after
+the converters set most of it, and the divider's own mismatch adds to it.
+An untrimmed 4 degree limit at 1.08 V needs a conversion whose phase does
+not depend on an inverter's trip point, built from devices large enough to
+match, at a power that the 20 mW limit leaves little room for (the channel
+takes 19.2 mW at typical).
 
 5. Rows run
 -----------
@@ -235,14 +236,14 @@ simulated, and the row's status.
      - missed, listed in signoff/pending
    * - model_amplitude
      - signoff/channel.toml
-     - none
-     - 0
+     - ff_cold, ss_cold, ss_hot, tt
+     - 4
      - model against the extracted core
-     - missed, listed in signoff/pending
+     - met
    * - jitter
      - signoff/channel.toml
-     - none
-     - 0
+     - ff_cold, ss_cold, ss_hot, tt
+     - 4
      - model, .noise estimate
      - not run
    * - supply_ripple

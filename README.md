@@ -17,34 +17,38 @@ katydid-quad is the quadrature lane clock of a multi-lane serial-link chip on IH
 ## Results
 
 <!-- results: written by make table -->
+
 The table below is the last `signoff run signoff/channel.toml`, on the extracted gm_driver and tank_core with the schematics of the other cells, as copied to spec/table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 1 when P0, P1, P2, P3 rise in that order in each of 20 output cycles | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| lowest duty cycle of the four outputs, at half supply, over 20 output cycles | at least 23 | 24.295 | % | tt | 24.295 | 24.295 | met on the schematic |
-| highest duty cycle of the four outputs, at half supply, over 20 output cycles | at most 27 | 25.61 | % | tt | 25.61 | 25.61 | met on the schematic |
-| mean supply power over 20 output cycles, bias reference included | at most 20 | 19.834 | mW | tt | 19.834 | 19.834 | met on the schematic |
+| lowest duty cycle of the four outputs, at half supply, over 20 output cycles | at least 23 | 25.589 | % | tt | 25.589 | 25.589 | met on the schematic |
+| highest duty cycle of the four outputs, at half supply, over 20 output cycles | at most 27 | 26.631 | % | tt | 26.631 | 26.631 | met on the schematic |
+| mean supply power over 20 output cycles, bias reference included | at most 20 | 19.233 | mW | tt | 19.233 | 19.233 | met on the schematic |
 | 1 when every output runs at fin/2, in order, one pulse a cycle, over 20 output cycles after power-up | at least 1 | 0 |  | ss_cold code=0 edge=0 | 0 | 1 | missed on the schematic |
-| differential peak-to-peak swing at the divider clock input | at least 0.8 | 1.0023 | V | ss_hot code=3 edge=0 | 1.0023 | 1.9898 | met on the schematic |
-| third harmonic of the differential divider input against its fundamental | at most -35 | -41.467 | dBc | ss_cold code=0 edge=1 | -65.956 | -41.467 | met on the schematic |
-| differential peak-to-peak on the tank from 10 ns to 12 ns after the kick | at most 20 | 8.6076 | mV | ff_cold code=0 | 6.0994 | 8.6076 | met on the schematic |
-| the boosted tank decays at every corner and bank code | at most 20 | 16.669 | mV | ss_cold code=0 | 2.0442 | 16.669 | met on the schematic |
-| mismatch_division | at least 1 | 0 |  | ss_cold sample 1 | 0 | 1 | missed on the schematic |
-| largest departure of an output's rising edge from its ideal 90-degree place | at most 4 | 180 | deg | ss_cold sample 1 | 5.6812 | 180 | missed on the schematic |
-| model divider-input amplitude against the transistors', 4.8 GHz | at most 10 |  | % |  |  |  | not measured |
-| additive jitter, 10 kHz to 10 MHz, an estimate from .noise | at most 50 |  | fs |  |  |  | not measured (stretch) |
-| output edge displacement under 50 mVpp, 50 MHz supply ripple | at most 3 | 10.129 | ps | tt | 10.129 | 10.129 | missed on the schematic (stretch) |
+| differential peak-to-peak swing at the divider clock input | at least 0.8 | 0.98413 | V | ss_hot code=3 edge=0 | 0.98413 | 1.9865 | met on the schematic |
+| third harmonic of the differential divider input against its fundamental | at most -35 | -41.793 | dBc | ss_cold code=0 edge=1 | -63.772 | -41.793 | met on the schematic |
+| differential peak-to-peak on the tank from 10 ns to 12 ns after the kick | at most 20 | 8.195 | mV | ff_cold code=0 | 5.8419 | 8.195 | met on the schematic |
+| the boosted tank decays at every corner and bank code | at most 20 | 16.119 | mV | ss_cold code=0 | 1.8043 | 16.119 | met on the schematic |
+| mismatch_division | at least 1 | 0 |  | ss_cold sample 2 | 0 | 1 | missed on the schematic |
+| largest departure of an output's rising edge from its ideal 90-degree place | at most 4 | 180 | deg | ss_cold sample 2 | 2.6686 | 180 | missed on the schematic |
+| model divider-input amplitude against the transistors', 4.8 GHz | at most 10 | 6.211 | % | ff_cold | 0.2515 | 6.211 | met on the schematic |
+| additive jitter, 10 kHz to 10 MHz, an estimate from .noise | at most 50 | 18.5 | fs | ss_hot | 8.588 | 18.5 | met on the schematic (stretch) |
+| output edge displacement under 50 mVpp, 50 MHz supply ripple | at most 3 | 10.48 | ps | tt | 10.48 | 10.48 | missed on the schematic (stretch) |
 
 The table below is the last `signoff run signoff/core.toml`, on the extracted gm_driver and tank_core, as copied to spec/core_table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| differential peak-to-peak at the divider clock input, fin = 5.2 - 0.15*(code+edge) GHz, drawn gm driver and tank core | at least 0.8 | 0.99147 | V | ss_hot code=3 edge=0 | 0.99147 | 1.9841 | met |
+| differential peak-to-peak at the divider clock input, fin = 5.2 - 0.15*(code+edge) GHz, drawn gm driver and tank core | at least 0.8 | 0.97427 | V | ss_hot code=3 edge=0 | 0.97427 | 1.9822 | met |
 | differential peak-to-peak on the tank 10 ns to 12 ns after a 100 mV differential kick, no input, drawn tank core | at most 20 | 14.967 | mV | ss_cold code=0 | 4.1256 | 14.967 | met |
+
 <!-- end of results -->
 
-The tables come from the clean-clone run of .ci/run that took 61 minutes on 8 cores. The drawn core passes DRC, LVS and extraction, both of its rows are met at every corner and both of its planted faults are caught. On the channel, the typical rows (phase order, duty cycle, power), the divider input, the third harmonic, ringing and stability are met at every corner on the extracted core, and every run settles within 0.4% (make runs). Division fails in 7 of the 8 band runs at ss_hot and 3 of the 8 at ss_cold, where the pulse slices' CMOS phases are too slow at 1.08 V, the same slices put 1.6 V across a NAND2 device at ff_cold, and the quadrature error under mismatch at ss_cold misses after three attempts at the slice conversion. signoff/pending lists every open row with its figure and reason, and every part of the specification not yet built (the model, the model's planted fault and the datasheet). The design failures are in doc/failures.rst and the review findings, with the runs that cover them, in doc/design_review.rst.
+The tables come from a clean-clone run of .ci/run, which took 48 minutes on 8 cores. The drawn core passes DRC, LVS and extraction, both of its rows are met at every corner and its three planted faults are caught. On the channel, the typical rows (phase order, duty cycle, power), the divider input, the third harmonic, ringing, stability and the model's agreement are met at every corner on the extracted core, every run settles within 0.6% and every device stays below 1.5 V (make runs, 1.494 V worst). Division holds in 31 of the 32 band runs and fails at ss_cold, code 0, edge 0, and the quadrature error under mismatch at ss_cold misses after three attempts at the slice conversion (2.7 to 39.8 degrees over the 30 of 40 seeds that divide). signoff/pending lists every open row with its figure and reason.
+
+The datasheet is doc/datasheet.rst and the design note, which says what changed from the published 55 nm design and why, is doc/design_note.rst. The design failures are in doc/failures.rst and the review findings, with the runs that cover them, in doc/design_review.rst.
 
 ## Use
 
@@ -60,6 +64,9 @@ A fresh machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Magic, K
 | `make review` | runs the block-level review decks at their corners and writes build/review/summary.txt |
 | `make curves` | sweeps the delivery bench over frequency for each bank code at tt, ss_hot and ff_cold into doc/divider_input_curves.png |
 | `make bias-plot`, `make pictures` | write doc/bias_settling_ss_cold.png and the layout pictures doc/layout_*.png |
-| `make table` | copies the last sign-off runs' tables into spec/ and this README |
+| `make model` | runs the model bench (block runs, model and one channel run) at the four corners |
+| `make yield` | draws 2000 samples at 1.08 V from the model's mismatch sensitivities at ss_cold and ss_hot into build/yield/result.txt and doc/yield_quadrature.png |
+| `make mismatch-plot` | plots the quadrature error of the 40 seeds of the last sign-off run into doc/quadrature_error_seeds.png |
+| `make table` | copies the last sign-off runs' tables into spec/, this README and the datasheet and design note |
 
 Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI prints.
