@@ -301,6 +301,9 @@ drawn in gray.
 
 The distribution of the quadrature error over 2000 samples drawn from the
 model's mismatch sensitivities at 1.08 V is shown below (``make yield``).
+At ss_cold 28.1% of the samples are within 4 degrees and 93.7% divide. At
+ss_hot single one-sigma steps already stop division, so no sample is drawn
+there.
 
 .. image:: yield_quadrature.png
 
