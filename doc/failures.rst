@@ -540,3 +540,18 @@ the same in all three. Each attempt is listed with its run and best figure.
    made with ``let`` were lost with the next analysis. The decks call
    ``setplot previous`` after each noise run and set their vectors again
    after each analysis.
+
+10. Supply ripple
+-----------------
+
+10.1 Local supply filter for the slices, one attempt
+   The four slices were fed from VDD through a 20 ohm rppd (w=13u l=1u)
+   onto 195 pF of cap_cmim (13 plates of 100 um by 100 um, 0.13 mm2, about
+   23 times the area of the drawn core). In the ripple bench at tt the
+   edge displacement fell from 10.5 ps to 7.6 ps (``signoff sim
+   signoff/channel.toml ripple --corner tt`` on a copy of the channel with
+   the filter). The filter's corner is near 40 MHz, so it takes only about
+   3 dB off the 50 MHz ripple, and its resistor lowers the slices' supply
+   by their current times 20 ohm, which the slow corners cannot spare
+   (4.12). The filter was not adopted, and the stretch row stays printed
+   as missed.
