@@ -486,13 +486,13 @@ simulated, and the row's status.
      - ff_cold, ss_cold, ss_hot, tt
      - 4
      - model, .noise estimate
-     - not run
+     - stretch, met
    * - supply_ripple
      - signoff/channel.toml
      - tt
      - 1
      - extracted core, other cells schematic
-     - not run
+     - stretch, missed
    * - drive_input
      - signoff/core.toml
      - ff_cold, ss_cold, ss_hot, tt

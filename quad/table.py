@@ -123,7 +123,19 @@ def summarize(name, values):
             "greatest": f"{max(numbers):.4g}", "unit": unit}
 
 
-def status_of(item, stretch):
+def within(spec, values):
+    numbers = [value for _, value, _ in values]
+    if "min" in spec and min(numbers) < spec["min"]:
+        return False
+    if "max" in spec and max(numbers) > spec["max"]:
+        return False
+    return True
+
+
+def status_of(item, stretch, spec=None, values=()):
+    # stretch rows are notes in the report, so their status comes from the values
+    if item is None and stretch and values:
+        return "stretch, met" if within(spec, values) else "stretch, missed"
     if item is None:
         return "not run"
     passed = item.get("status") == "pass"
@@ -163,7 +175,7 @@ def gather(build, root):
             stretch = bool(spec.get("stretch"))
             found = values.get(name, [])
             entry = {"name": name, "config": config, "spec": spec, "stretch": stretch,
-                     "status": status_of(items.get(name), stretch),
+                     "status": status_of(items.get(name), stretch, spec, found),
                      "source": MODEL_ROWS.get(name, SOURCES[config]),
                      "corners": sorted({corner_of(where) for where, _, _ in found}),
                      "runs": len(found)}

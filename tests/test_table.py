@@ -70,7 +70,7 @@ def test_least_typical_greatest_in_either_order(tmp_path, order):
 def test_flags_count_runs_and_status_follows_report(tmp_path):
     values = {"channel": [("division", "tt code=0 edge=0", 1, ""), ("division", "ss_hot code=0 edge=0", 0, ""),
                           ("supply_ripple", "tt", 10.1, "ps")]}
-    statuses = {"channel": {"division": "fail", "supply_ripple": "fail"}}
+    statuses = {"channel": {"division": "fail"}}
     root = make_build(tmp_path, values, statuses)
     assert table.main(root / "build", root) == 0
     text = (root / "doc" / "design_note.rst").read_text()
@@ -97,3 +97,11 @@ def test_missing_markers_fail(tmp_path, capsys):
     (root / "doc" / "design_note.rst").write_text("no markers\n")
     assert table.main(root / "build", root) == 1
     assert "markers" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stretch_row_status_from_its_values(tmp_path, order):
+    values = {"channel": [("supply_ripple", "tt", 2.0, "ps"), ("supply_ripple", "ff_cold", 3.5, "ps")][::order]}
+    root = make_build(tmp_path, values, {})
+    assert table.main(root / "build", root) == 0
+    assert "stretch, missed" in (root / "doc" / "design_note.rst").read_text()
