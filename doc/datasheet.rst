@@ -315,7 +315,9 @@ and layout/tank_core.tcl from the kit's device generators, with
 common-centroid steering, cascode and cross-coupled pairs and a
 mirror-symmetric bank. Both pass DRC, LVS and capacitance extraction in
 ``signoff run signoff/core.toml``, and every channel bench simulates their
-extracted netlists. The areas are listed below.
+extracted netlists. The areas below are the bounding boxes of the top cells
+in the GDS that ``make layout`` writes (52.0 um by 37.65 um and 86.3 um by
+64.89 um).
 
 .. list-table::
    :header-rows: 1
