@@ -13,9 +13,10 @@ katydid-quad band bench
 .csparam fin_cs={fin}
 .csparam tstop_cs={tstop}
 .csparam vdd_cs={vdd}
-* Amplitudes only, so 4 ps steps at a reltol of 1e-3: at tt the divider input
-* moved 0.8% from 2 ps at 1e-4, and the run took two thirds of the time.
-.option method=gear reltol=1e-3
+* Trapezoidal 4 ps steps at a reltol of 1e-3 gave the divider input within 0.1%
+* and HD3 within 0.3 dB of gear at 2 ps and 1e-4 (band, ss_cold, code 0,
+* edge 0) in half the time, where gear at 4 ps read them 1.4% and 2.2 dB low.
+.option method=trap reltol=1e-3
 
 * supply from a 1 ns ramp, bias and bank code
 VDD   VDD 0 PWL(0 0 {ramp} {vdd})

@@ -13,14 +13,16 @@ katydid-quad delivery bench
 
 .param code=0 edge=0
 .param fin={(5.2-0.15*(code+edge))*1e9}
-.param ramp=1n settle=8n cycles=20
+.param ramp=1n settle=8n cycles=8
 .param tstop={ramp+settle+cycles*2/fin}
 .csparam fin_cs={fin}
 .csparam tstop_cs={tstop}
 .csparam vdd_cs={vdd}
-* Amplitudes only, so 4 ps steps at a reltol of 1e-3: at tt the divider input
-* moved 0.8% from 2 ps at 1e-4, and the run took two thirds of the time.
-.option method=gear reltol=1e-3
+.csparam cycles_cs={cycles}
+* Trapezoidal 4 ps steps at a reltol of 1e-3 gave the divider input within 0.1%
+* and HD3 within 0.3 dB of gear at 2 ps and 1e-4 (band, ss_cold, code 0,
+* edge 0) in half the time, where gear at 4 ps read them 1.4% and 2.2 dB low.
+.option method=trap reltol=1e-3
 
 * supply from a 1 ns ramp, bias and bank code
 VDD   VDD 0 PWL(0 0 {ramp} {vdd})
@@ -60,5 +62,6 @@ write waves.raw v(tankp) v(tankn)
 echo "fin_hz $&fin_cs" > params.txt
 echo "t_stop $&tstop_cs" >> params.txt
 echo "vdd $&vdd_cs" >> params.txt
+echo "cycles $&cycles_cs" >> params.txt
 .endc
 .end

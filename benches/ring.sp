@@ -8,17 +8,20 @@ katydid-quad ring bench
 
 .param code=0
 .param fin={(5.125-0.15*code)*1e9}
-.param settle=5n cycles=20
+.param settle=5n cycles=8
 .param run={ceil(settle*fin+2*cycles)/fin}
-.param stop={run+0.75/fin} kick={stop+6n}
+* The drive has decayed to the divider residue about 3 ns after the stop.
+.param stop={run+0.75/fin} kick={stop+3n}
 .param tstop={kick+12n}
 .csparam fin_cs={fin}
 .csparam tstop_cs={tstop}
 .csparam run_cs={run}
 .csparam kick_cs={kick}
 .csparam vdd_cs={vdd}
-* The ringing keeps 2 ps steps at a reltol of 1e-4: 4 ps at 1e-3 read it 2% low.
-.option method=gear reltol=1e-4
+.csparam cycles_cs={cycles}
+* Trapezoidal 4 ps steps at a reltol of 1e-3 read the ringing within 0.1% of
+* gear at 2 ps and 1e-4, where gear at 4 ps read it 1.8% low.
+.option method=trap reltol=1e-3
 
 * supply, bias and bank code
 VDD   VDD 0 {vdd}
@@ -49,7 +52,7 @@ IKN XDUT.TANKN 0 PULSE(0 1m {kick} 5p 5p 15p 1)
 .control
 set num_threads=1
 listing e > flat.txt
-tran 4p $&tstop_cs 0 2p
+tran 4p $&tstop_cs 0 4p
 write waves.raw v(p0) v(p1) v(p2) v(p3) v(xdut.tankp) v(xdut.tankn) v(vdd) i(vdd)
 linearize
 write stress.raw
@@ -58,5 +61,6 @@ echo "t_stop $&tstop_cs" >> params.txt
 echo "t_run $&run_cs" >> params.txt
 echo "t_kick $&kick_cs" >> params.txt
 echo "vdd $&vdd_cs" >> params.txt
+echo "cycles $&cycles_cs" >> params.txt
 .endc
 .end

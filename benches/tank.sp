@@ -9,13 +9,14 @@ katydid-quad tank bench
 .include $ROOT/cells/bias_far.spice
 
 .param code=0
-.param kick=10n
+.param kick=5n
 .param tstop={kick+12n}
 .csparam tstop_cs={tstop}
 .csparam kick_cs={kick}
 .csparam vdd_cs={vdd}
-* The ringing keeps 2 ps steps at a reltol of 1e-4: 4 ps at 1e-3 read it 2% low.
-.option method=gear reltol=1e-4
+* Trapezoidal 4 ps steps at a reltol of 1e-3 read the ringing within 0.1% of
+* gear at 2 ps and 1e-4, where gear at 4 ps read it 1.8% low.
+.option method=trap reltol=1e-3
 
 * supply, bias and bank code
 * The bank bits come from a 1 kohm driver. Driven ideally, the switch gates
@@ -56,7 +57,7 @@ IKN TANKN 0 PULSE(0 1m {kick} 5p 5p 15p 1)
 
 .control
 set num_threads=1
-tran 4p $&tstop_cs 0 2p
+tran 4p $&tstop_cs 0 4p
 write waves.raw v(tankp) v(tankn)
 echo "t_kick $&kick_cs" > params.txt
 echo "vdd $&vdd_cs" >> params.txt

@@ -12,9 +12,9 @@ katydid-quad typical bench
 .csparam fin_cs={fin}
 .csparam tstop_cs={tstop}
 .csparam vdd_cs={vdd}
-* Edge times need 2 ps steps: 4 ps moved one seed's quadrature error by
-* 0.2 degrees, where 1 ps moved it by 0.05.
-.option method=gear reltol=1e-4
+* Trapezoidal 4 ps steps at a reltol of 1e-3 put the edges within 0.02 degrees
+* of gear at 2 ps and 1e-4 (two mismatch seeds at ss_cold) in half the time.
+.option method=trap reltol=1e-3
 
 * supply, bias and bank code
 VDD   VDD 0 {vdd}
@@ -36,7 +36,7 @@ IKICK 0 XDUT.IP PULSE(0 20u 0.3n 20p 20p 100p 1)
 .control
 set num_threads=1
 listing e > flat.txt
-tran 4p $&tstop_cs 0 2p
+tran 4p $&tstop_cs 0 4p
 write waves.raw v(p0) v(p1) v(p2) v(p3) v(xdut.tankp) v(xdut.tankn) v(vdd) i(vdd)
 linearize
 write stress.raw

@@ -13,7 +13,8 @@ katydid-quad model, channel at 4.8 GHz for the comparison
 .param ramp=1n settle=8n cycles=16
 .param tstop={ramp+settle+cycles/fin}
 .csparam tstop_cs={tstop}
-.option method=gear reltol=1e-4
+* Trapezoidal 4 ps steps at a reltol of 1e-3, as in the band bench.
+.option method=trap reltol=1e-3
 
 * supply from a 1 ns ramp, bias and bank code
 VDD   VDD 0 PWL(0 0 {ramp} {vdd})
@@ -35,7 +36,7 @@ IKICK 0 XDUT.IP PULSE(0 20u 1.5n 20p 20p 100p 1)
 .control
 set num_threads=1
 save v(xdut.tankp) v(xdut.tankn) v(xdut.ip) v(xdut.in)
-tran 4p $&tstop_cs 0 2p
+tran 4p $&tstop_cs 0 4p
 write channel.raw
 .endc
 .end

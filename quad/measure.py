@@ -210,10 +210,10 @@ def peak_to_peak(t, y, start, stop):
     return values.max() - values.min()
 
 
-def output_window(params):
+def output_window(params, cycles=OUT_CYCLES):
     period = 2 / need(params, "fin_hz")
     stop = need(params, "t_stop")
-    return stop - OUT_CYCLES * period, stop, period
+    return stop - cycles * period, stop, period
 
 
 def input_window(params):
@@ -221,9 +221,17 @@ def input_window(params):
     return stop - IN_CYCLES / need(params, "fin_hz"), stop
 
 
-def output_edges(waves, params):
+def window_cycles(params):
+    """Output cycles in the window of a bench that sets its own, at least four."""
+    cycles = need(params, "cycles")
+    if cycles != int(cycles) or cycles < 4:
+        raise MeasureError(f"window of {cycles:g} output cycles, a whole number of at least 4 is needed")
+    return int(cycles)
+
+
+def output_edges(waves, params, cycles=OUT_CYCLES):
     level = need(params, "vdd") / 2
-    start, stop, period = output_window(params)
+    start, stop, period = output_window(params, cycles)
     check_covered(waves.time, start, stop)
     rises = [rising_edges(waves.time, waves.vector(name), level) for name in OUTPUTS]
     falls = [falling_edges(waves.time, waves.vector(name), level) for name in OUTPUTS]
@@ -471,7 +479,7 @@ def ring(folder, notes):
 
     # settling is judged on the running input, over the output window that ends at its stop
     stop = need(params, "t_run")
-    start = stop - OUT_CYCLES * 2 / need(params, "fin_hz")
+    start = stop - window_cycles(params) * 2 / need(params, "fin_hz")
     return [
         ("ring_mvpp", ring_mvpp(waves.time, tank, need(params, "t_kick"))),
         ("settle_pct", settle_pct(waves.time, tank, start, stop)),
@@ -482,8 +490,9 @@ def ring(folder, notes):
 def mismatch(folder, notes):
     params = read_params(folder / "params.txt")
     waves = read_raw(folder / "waves.raw")
-    rises, _, start, stop, period = output_edges(waves, params)
-    ok = divides(rises, start, stop, period)
+    cycles = window_cycles(params)
+    rises, _, start, stop, period = output_edges(waves, params, cycles)
+    ok = divides(rises, start, stop, period, cycles)
 
     # 180 degrees marks a seed that does not divide, so its row fails visibly
     error = qerr_deg(rises, start, stop, period) if ok else 180.0
@@ -513,7 +522,7 @@ def delivery(folder, notes):
     params = read_params(folder / "params.txt")
     waves = read_raw(folder / "waves.raw")
     tank = divider_input(waves, CORE_TANK)
-    start, stop, _ = output_window(params)
+    start, stop, _ = output_window(params, window_cycles(params))
     return [
         ("input_vpp", peak_to_peak(waves.time, tank, *input_window(params))),
         ("settle_pct", settle_pct(waves.time, tank, start, stop)),

@@ -156,7 +156,7 @@ def stress_case(t, stressed_first=False):
 # Run folders and the command line
 # ------------------------------------------------------------------------------
 
-def channel_folder(folder, duties=(25, 25, 25, 25), shifts=(0, 0, 0, 0), **changes):
+def channel_folder(folder, duties=(25, 25, 25, 25), shifts=(0, 0, 0, 0), cycles=20, **changes):
     t = time_grid()
     vectors = {"time": t, **four_phases(t, duties, shifts), **tank(t),
                "v(vdd)": np.full_like(t, VDD), "i(vdd)": np.full_like(t, -10e-3),
@@ -168,7 +168,7 @@ def channel_folder(folder, duties=(25, 25, 25, 25), shifts=(0, 0, 0, 0), **chang
         else:
             vectors[name] = values(t)
     write_raw(folder / "waves.raw", vectors)
-    write_params(folder, fin_hz=FIN, vdd=VDD, t_stop=T_STOP, t_kick=0.5e-9)
+    write_params(folder, fin_hz=FIN, vdd=VDD, t_stop=T_STOP, t_kick=0.5e-9, cycles=cycles)
     stress_files(folder, t)
     return folder
 
@@ -555,19 +555,27 @@ def test_cli_ring(tmp_path):
     write_raw(tmp_path / "waves.raw", {"time": t, "v(xdut.tankp)": 1.2 + ring / 2,
                                        "v(xdut.tankn)": 1.2 - ring / 2})
     stress_files(tmp_path, t)
-    write_params(tmp_path, fin_hz=FIN, vdd=VDD, t_stop=23e-9, t_run=9.5e-9, t_kick=10.5e-9)
+    write_params(tmp_path, fin_hz=FIN, vdd=VDD, t_stop=23e-9, t_run=9.5e-9, t_kick=10.5e-9, cycles=20)
     figures = printed(run_cli("ring", tmp_path))
     assert list(figures) == ["ring_mvpp", "settle_pct", "stress_v"]
     assert figures["ring_mvpp"] == pytest.approx(8.0, abs=0.01)
     assert abs(figures["settle_pct"]) < 0.05
 
     # a settling window that reaches past the stop sees the amplitude fall
-    write_params(tmp_path, fin_hz=FIN, vdd=VDD, t_stop=23e-9, t_run=11.6e-9, t_kick=10.5e-9)
+    write_params(tmp_path, fin_hz=FIN, vdd=VDD, t_stop=23e-9, t_run=11.6e-9, t_kick=10.5e-9, cycles=20)
     assert printed(run_cli("ring", tmp_path))["settle_pct"] < -100
 
-    write_params(tmp_path, fin_hz=FIN, vdd=VDD, t_stop=23e-9, t_run=9.5e-9, t_kick=13.5e-9)
+    # a window of 4 cycles, 1.7 ns, ends in time or just past the stop
+    write_params(tmp_path, fin_hz=FIN, vdd=VDD, t_stop=23e-9, t_run=9.5e-9, t_kick=10.5e-9, cycles=4)
+    assert abs(printed(run_cli("ring", tmp_path))["settle_pct"]) < 0.05
+    write_params(tmp_path, fin_hz=FIN, vdd=VDD, t_stop=23e-9, t_run=10.0e-9, t_kick=10.5e-9, cycles=4)
+    assert printed(run_cli("ring", tmp_path))["settle_pct"] < -100
+
+    write_params(tmp_path, fin_hz=FIN, vdd=VDD, t_stop=23e-9, t_run=9.5e-9, t_kick=13.5e-9, cycles=20)
     assert run_cli("ring", tmp_path).returncode != 0
-    write_params(tmp_path, fin_hz=FIN, vdd=VDD, t_stop=23e-9, t_kick=10.5e-9)
+    write_params(tmp_path, fin_hz=FIN, vdd=VDD, t_stop=23e-9, t_kick=10.5e-9, cycles=20)
+    assert run_cli("ring", tmp_path).returncode != 0
+    write_params(tmp_path, fin_hz=FIN, vdd=VDD, t_stop=23e-9, t_run=9.5e-9, t_kick=10.5e-9)
     assert run_cli("ring", tmp_path).returncode != 0
 
 
@@ -581,6 +589,35 @@ def test_cli_mismatch(tmp_path):
     folder = channel_folder(tmp_path, **{"v(p3)": lambda t: np.zeros_like(t)})
     figures = printed(run_cli("mismatch", folder))
     assert figures["divides"] == 0 and figures["qerr_deg"] == 180
+
+
+def late_shift(angle, cycles):
+    """P2 moved by an angle over the last cycles of the run only."""
+    def vector(t):
+        v = four_phases(t)["v(p2)"]
+        late = t > T_STOP - (cycles + 0.5) * T_OUT
+        v[late] = four_phases(t[late], shifts=(0, 0, degrees(angle), 0))["v(p2)"]
+        return v
+    return vector
+
+
+@pytest.mark.parametrize("cycles, low, high", [(8, 5.999, 6.001), (20, 2.0, 3.0)])
+def test_mismatch_window_follows_cycles(tmp_path, cycles, low, high):
+    # the mean phase of 20 cycles holds the move in 8 or 9 of them
+    folder = channel_folder(tmp_path, cycles=cycles, **{"v(p2)": late_shift(6.0, 8)})
+    figures = printed(run_cli("mismatch", folder))
+    assert figures["divides"] == 1 and low < figures["qerr_deg"] < high
+
+
+@pytest.mark.parametrize("cycles", [None, 2, 7.5])
+def test_mismatch_window_without_whole_cycles_fails(tmp_path, cycles):
+    folder = channel_folder(tmp_path)
+    values = {"fin_hz": FIN, "vdd": VDD, "t_stop": T_STOP}
+    if cycles is not None:
+        values["cycles"] = cycles
+    write_params(folder, **values)
+    result = run_cli("mismatch", folder)
+    assert result.returncode != 0 and result.stdout == ""
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -686,12 +723,13 @@ def test_settle_pct_fails_on_a_flat_or_empty_window():
 # Drawn core benches
 # ------------------------------------------------------------------------------
 
-def core_folder(folder, first=1.2, last=1.2):
+def core_folder(folder, first=1.2, last=1.2, cycles=20, step_before=5):
+    """Tank stepped from 'first' to 'last' Vpp a number of output cycles before the stop."""
     t = time_grid()
-    start = T_STOP - 20 * T_OUT
+    start = T_STOP - 4 * step_before * T_OUT
     v = stepped_tank(t, first, last, start, T_STOP)
     write_raw(folder / "waves.raw", {"time": t, "v(tankp)": 1.2 + v / 2, "v(tankn)": 1.2 - v / 2})
-    write_params(folder, fin_hz=FIN, vdd=VDD, t_stop=T_STOP)
+    write_params(folder, fin_hz=FIN, vdd=VDD, t_stop=T_STOP, cycles=cycles)
     return folder
 
 
@@ -700,6 +738,21 @@ def test_cli_delivery(tmp_path):
     assert list(figures) == ["input_vpp", "settle_pct"]
     assert figures["input_vpp"] == pytest.approx(1.25, abs=1e-3)
     assert figures["settle_pct"] == pytest.approx(4.0, abs=0.01)
+
+
+@pytest.mark.parametrize("cycles, step_before, expected", [(8, 12, 0.0), (20, 12, 4.0), (8, 2, 4.0),
+                                                           (20, 2, 4.0)])
+def test_delivery_settling_window_follows_cycles(tmp_path, cycles, step_before, expected):
+    # a step 12 output cycles before the stop falls before a window of 8 cycles
+    # two output cycles catch the sine's peak to about 0.1%
+    folder = core_folder(tmp_path, 1.2, 1.25, cycles=cycles, step_before=step_before)
+    assert printed(run_cli("delivery", folder))["settle_pct"] == pytest.approx(expected, abs=0.15)
+
+
+def test_cli_delivery_without_cycles_fails(tmp_path):
+    core_folder(tmp_path)
+    write_params(tmp_path, fin_hz=FIN, vdd=VDD, t_stop=T_STOP)
+    assert run_cli("delivery", tmp_path).returncode != 0
 
 
 def test_cli_delivery_needs_the_top_level_tank(tmp_path):
