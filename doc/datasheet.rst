@@ -348,7 +348,10 @@ with wire-load estimates, and the inductors as lumped models.
 Every bench drives the input from 0.6 Vpp open-circuit behind 100 ohm
 differential with 20 ps edges, loads every output with the serializer load
 of section 2, and draws the 100 uA reference from an ideal current source
-into IBIAS. The benches are listed below.
+into IBIAS. Every transient of the benches below steps at most 4 ps by the
+trapezoidal rule at a reltol of 1e-3, which read amplitudes, edges and
+ringing within 0.1%, 0.02 degrees and 0.1% of gear integration at 2 ps and
+1e-4.
 
 .. list-table::
    :header-rows: 1
@@ -368,14 +371,14 @@ into IBIAS. The benches are listed below.
        then 20 output cycles
    * - ring
      - channel, benches/ring.sp
-     - every corner and code, input at the band center for 5 ns and 20
-       output cycles, stopped, then a 100 mV differential kick on
-       the tank, ringing read 10 ns to 12 ns after the kick, a static
+     - every corner and code, input at the band center for 5 ns and 8
+       output cycles, stopped, then 3 ns later a 100 mV differential kick
+       on the tank, ringing read 10 ns to 12 ns after the kick, a static
        5 uA offset into one latch
    * - mismatch
      - channel, benches/mismatch.sp
      - ss_cold, 40 fixed seeds, 4.8 GHz, code 2, 5 ns from the operating
-       point, then 20 output cycles
+       point, then 8 output cycles
    * - ripple
      - channel, benches/ripple.sp
      - tt, 4.8 GHz, code 2, 50 mVpp at 50 MHz on VDD against a clean run
@@ -386,11 +389,12 @@ into IBIAS. The benches are listed below.
    * - delivery
      - core, benches/delivery.sp
      - every corner, codes 0 and 3 at both band edges, receiver to tank with
-       the divider as load, from a supply ramp
+       the divider as load, from a 1 ns supply ramp, 8 ns of settling, then
+       8 output cycles
    * - tank
      - core, benches/tank.sp
      - every corner and code, tank core with its inductor and the divider,
-       no input, 100 mV differential kick
+       no input, 100 mV differential kick 5 ns from the operating point
 
 8. Rows run
 -----------

@@ -264,8 +264,10 @@ in the cells.
 5.4 Ring bench with no settled window
    The first ring bench stopped the input 5.8 ns after the start, before the
    tank amplitude had settled, so no part of it could show settling. The
-   input now runs for 8 ns and 20 output cycles, and settle_pct is taken
-   over those cycles before the stop. The kick follows 6 ns after the stop.
+   input was then run for 8 ns and 20 output cycles, with settle_pct taken
+   over those cycles before the stop. Since the benches start from the
+   operating point, 5 ns and 8 output cycles are run, and the kick follows
+   3 ns after the stop.
 
 5.5 Tank bench stopped at its last point
    With the bank bits driven by ideal sources, 13 of the 16 tank runs ended in
