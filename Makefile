@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CHANNEL := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim bias-plot curves mismatch-plot model yield test pytest signoff runs review table layout extract pictures clean
+.PHONY: sim bias-plot curves mismatch-plot floor model yield test pytest signoff runs review table layout extract pictures clean
 
 # ------------------------------------------------------------------------------
 # Channel at typical, figures and output plot
@@ -29,6 +29,11 @@ curves: extract
 # Quadrature error of the 40 seeds of the last sign-off run, for the datasheet
 mismatch-plot:
 	$(PYTHON) -m quad.plot --seeds build/signoff/channel/spec/values.csv doc/quadrature_error_seeds.png
+
+# Latch and output quadrature of the 40 seeds at ss_cold, with each of divider
+# and slices held at nominal in turn
+floor:
+	$(PYTHON) -m quad.floor --run --jobs 2 --variant full --variant slices_nominal --variant divider_nominal
 
 # Quadrature and division yield from mismatch sensitivities at ss_cold and ss_hot
 yield:

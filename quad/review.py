@@ -29,6 +29,10 @@ LIMITS = ROOT / "signoff" / "channel.limits.toml"
 FIGURE = re.compile(r"^[A-Za-z_]\w* = \S+$")
 LEAF_INCLUDE = re.compile(r"^\.include \$ROOT/cells/(?!katydid_quad\.spice)\S+\n", re.MULTILINE)
 
+# Kit devices that draw mismatch unless given mm_ok=0
+KIT_DRAWN = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos",
+             "rppd", "rsil", "rhigh", "cap_cmim")
+
 # Drawn cells, and where `make extract` leaves their netlists
 DRAWN = ("gm_driver", "tank_core")
 EXTRACTED = ROOT / "build" / "extracted"
@@ -102,7 +106,7 @@ def set_params(text, params):
     return text
 
 
-def prepare(deck, folder, corner, seed, extracted=False, params=()):
+def prepare(deck, folder, corner, seed, extracted=False, params=(), nominal=()):
     """Copy a deck into its run folder; a channel bench gets the corner and $ROOT."""
     text = set_params(deck.read_text(), params)
     bench = ".include corner.inc" not in text
@@ -117,24 +121,59 @@ def prepare(deck, folder, corner, seed, extracted=False, params=()):
     (folder / "corner.inc").write_text(corner_include(corner, seed))
     (folder / deck.name).write_text(text)
     shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    cell_folder(folder / "cells", extracted)
+    cell_folder(folder / "cells", extracted, nominal)
     (folder / "benches").symlink_to(ROOT / "benches")
     return bench
 
 
-def cell_folder(target, extracted):
-    """Link every cell, the drawn ones to their extracted netlists when asked."""
+def without_mismatch(text, name="netlist"):
+    """Give every kit device instance of a netlist mm_ok=0, so it keeps its nominal values."""
+    lines = text.splitlines()
+    changed = 0
+    for number, line in enumerate(lines):
+        body, semicolon, comment = line.partition(";")
+        words = body.split()
+        if not words or words[0][0].lower() != "x":
+            continue
+        model = next((word for word in words[1:] if "=" not in word and word.lower() in KIT_DRAWN), None)
+        if model is None:
+            continue
+        if "mm_ok=" in body.lower():
+            raise SystemExit(f"review: {name} line {number + 1} already sets mm_ok")
+        if number + 1 < len(lines) and lines[number + 1].lstrip().startswith("+"):
+            raise SystemExit(f"review: {name} line {number + 1} continues on the next line")
+        lines[number] = f"{body.rstrip()} mm_ok=0" + (f"   ;{comment}" if semicolon else "")
+        changed += 1
+    if not changed:
+        raise SystemExit(f"review: {name} has no kit device to hold at nominal")
+    return "\n".join(lines) + "\n", changed
+
+
+def cell_folder(target, extracted, nominal=()):
+    """Link every cell, the drawn ones to their extracted netlists when asked.
+
+    A cell named in nominal is written as a copy whose kit devices draw no
+    mismatch, while the others keep their draws.
+    """
     target.mkdir()
+    known = {cell.stem for cell in (ROOT / "cells").glob("*.spice")}
+    unknown = sorted(set(nominal) - known)
+    if unknown:
+        raise SystemExit(f"review: no cell {', '.join(unknown)} to hold at nominal")
     for cell in sorted((ROOT / "cells").glob("*.spice")):
         source = cell
         if extracted and cell.stem in DRAWN:
             source = EXTRACTED / cell.name
             if not source.is_file():
                 raise SystemExit(f"review: {source} is missing; run make extract")
-        (target / cell.name).symlink_to(source)
+        if cell.stem in nominal:
+            text, _ = without_mismatch(source.read_text(), cell.name)
+            (target / cell.name).write_text(text)
+        else:
+            (target / cell.name).symlink_to(source)
 
 
-def run(deck, corner_name, out_root, seed=None, extracted=False, params=()):
+def run(deck, corner_name, out_root, seed=None, extracted=False, params=(), nominal=()):
     table = corners()
     if corner_name not in table:
         raise SystemExit(f"review: unknown corner {corner_name}")
@@ -142,11 +181,12 @@ def run(deck, corner_name, out_root, seed=None, extracted=False, params=()):
     label = corner_name if seed is None else f"{corner_name}_seed_{seed}"
     label += "_extracted" if extracted else ""
     label += "".join(f"_{name}_{value}" for name, value in params)
+    label += "".join(f"_{cell}_nominal" for cell in sorted(nominal))
     folder = pathlib.Path(out_root) / deck.stem / label
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    bench = prepare(deck, folder, table[corner_name], seed, extracted, params)
+    bench = prepare(deck, folder, table[corner_name], seed, extracted, params, nominal)
     env = dict(os.environ, PDK="ihp-sg13g2")
     with open(folder / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
@@ -189,6 +229,8 @@ def main(argv=None):
                         help="drawn cells from their extracted netlists (make extract)")
     parser.add_argument("--param", action="append", default=[], metavar="NAME=VALUE",
                         help="override one .param of the deck, as in vpp=0.9")
+    parser.add_argument("--nominal", action="append", default=[], metavar="CELL",
+                        help="hold this cell's kit devices at nominal (mm_ok=0) under --seed")
     parser.add_argument("--out", default=str(ROOT / "build" / "review"))
     args = parser.parse_args(argv)
     params = []
@@ -201,7 +243,10 @@ def main(argv=None):
         return run_all(args.out)
     if not args.deck:
         parser.error("give a deck or --all")
-    folder, figures, failed = run(args.deck, args.corner, args.out, args.seed, args.extracted, params)
+    if args.nominal and args.seed is None:
+        parser.error("--nominal needs --seed")
+    folder, figures, failed = run(args.deck, args.corner, args.out, args.seed, args.extracted, params,
+                                  args.nominal)
     for line in figures:
         print(f"{pathlib.Path(args.deck).stem} {args.corner}: {line}")
     if failed or not figures:

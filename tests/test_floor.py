@@ -1,0 +1,103 @@
+# ==============================================================================
+# test_floor.py    Seed tables of the divider floor runs
+# ==============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from quad import floor
+
+
+def log_text(lat=(0.5, -0.2, 0.1), out=(1.0, -2.0, 3.0), measured=1, divides=1):
+    lines = ["divider_floor ss_cold: vin_vpp = 1.45"]
+    lines += [f"divider_floor ss_cold: offset_deg_lat{k} = {value}" for k, value in enumerate(lat, 1)]
+    lines += [f"divider_floor ss_cold: offset_deg_p{k} = {value}" for k, value in enumerate(out, 1)]
+    lines.append(f"divider_floor ss_cold: latch_qerr_deg = {max(abs(v) for v in lat)}")
+    lines.append(f"divider_floor ss_cold: divides = {divides}")
+    lines.append(f"divider_floor ss_cold: qerr_deg = {max(abs(v) for v in out)}")
+    lines.append(f"divider_floor ss_cold: measured = {measured}")
+    return "\n".join(lines) + "\n"
+
+
+def make_runs(root, outs, suffix=""):
+    for seed, out in enumerate(outs, 1):
+        folder = root / f"ss_cold_seed_{seed}{suffix}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(log_text(out=out))
+    return root
+
+
+def test_read_run_keeps_signs(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text(log_text(out=(1.5, -2.5, 0.25)))
+    figures = floor.read_run(path)
+    assert figures["offset_deg_p2"] == -2.5
+    assert figures["qerr_deg"] == 2.5
+    assert figures["offset_deg_lat1"] == 0.5
+
+
+@pytest.mark.parametrize("text", [
+    log_text().replace("offset_deg_p3", "offset_deg_q3"),
+    log_text().replace("qerr_deg = 3.0", "qerr_deg = 3.0x"),
+    log_text(measured=0),
+    "",
+])
+def test_read_run_refuses_a_missing_or_garbled_figure(tmp_path, text):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    with pytest.raises(floor.FloorError):
+        floor.read_run(path)
+
+
+def test_read_run_accepts_a_run_that_does_not_divide(tmp_path):
+    path = tmp_path / "run.log"
+    path.write_text("divider_floor ss_cold: divides = 0\ndivider_floor ss_cold: measured = 1\n")
+    assert floor.read_run(path)["divides"] == 0
+
+
+def test_missing_seed_fails(tmp_path):
+    make_runs(tmp_path, [(1, 1, 1), (2, 2, 2)])
+    with pytest.raises(floor.FloorError):
+        floor.collect(tmp_path, "ss_cold", range(1, 4))
+
+
+def test_spread_is_the_sample_sigma(tmp_path):
+    outs = [(1, 0, 0), (-1, 0, 0), (3, 0, 0), (-3, 0, 0)]
+    runs = floor.collect(make_runs(tmp_path, outs), "ss_cold", range(1, 5))
+    sigma = floor.spread(runs, floor.OUTPUTS)
+    assert sigma["p1"] == pytest.approx(math.sqrt(20 / 3))
+    assert sigma["p2"] == 0
+
+
+@pytest.mark.parametrize("outs, seed", [([(1, 0, 0), (0, -5, 0)], 2), ([(0, -5, 0), (1, 0, 0)], 1)])
+def test_worst_picks_the_larger_in_either_order(tmp_path, outs, seed):
+    runs = floor.collect(make_runs(tmp_path, outs), "ss_cold", range(1, 3))
+    assert floor.worst(runs, "qerr_deg") == (5, seed)
+    assert floor.within(runs, "qerr_deg") == 1
+
+
+def test_worst_of_seeds_known_answer():
+    # The median of the largest of 40 magnitudes of N(0, 1) is 2.384.
+    assert floor.worst_of_seeds([[4.0]], trials=20000) == pytest.approx(2 * 2.384, rel=0.02)
+
+
+def test_worst_of_seeds_refuses_a_bad_covariance():
+    with pytest.raises(floor.FloorError):
+        floor.worst_of_seeds(np.ones((2, 3)))
+    with pytest.raises(floor.FloorError):
+        floor.worst_of_seeds([[-1.0]])
+
+
+def test_main_prints_each_seed(tmp_path, capsys):
+    make_runs(tmp_path, [(1, 0, 0), (0, -5, 0), (2, 2, 2)])
+    assert floor.main(["--root", str(tmp_path), "--seeds", "3"]) == 0
+    text = capsys.readouterr().out
+    assert "worst 5.00 deg (seed 2)" in text
+    assert floor.main(["--root", str(tmp_path), "--seeds", "4"]) == 1
+
+
+def test_main_refuses_an_unknown_variant(tmp_path):
+    with pytest.raises(SystemExit):
+        floor.main(["--root", str(tmp_path), "--variant", "slices"])

@@ -66,6 +66,7 @@ A fresh machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Magic, K
 | `make bias-plot`, `make pictures` | write doc/bias_settling_ss_cold.png and the layout pictures doc/layout_*.png |
 | `make model` | runs the model bench (block runs, model and one channel run) at the four corners |
 | `make yield` | draws 2000 samples at 1.08 V from the model's mismatch sensitivities at ss_cold and ss_hot into build/yield/result.txt and doc/yield_quadrature.png |
+| `make floor` | runs review/divider_floor.sp for the 40 seeds at ss_cold, whole and with the slices or the divider held at nominal, and prints the latch and output quadrature error of each seed |
 | `make mismatch-plot` | plots the quadrature error of the 40 seeds of the last sign-off run into doc/quadrature_error_seeds.png |
 | `make table` | copies the last sign-off runs' tables into spec/, this README and the datasheet and design note |
 
