@@ -474,14 +474,146 @@ the same in all three. Each attempt is listed with its run and best figure.
    divide, with sigmas against P0 of 6.0 degrees (P1), 7.9 (P2) and 8.6
    (P3), a worst of 18.6 degrees (seed 8) and no seed under 4 degrees.
 
-8.5 State
+8.5 Shares of the divider and the slices
+   ``review/divider_floor.sp`` is the deck of 8.4 with the clock raised to
+   the 1.45 Vpp that the channel gives the divider at ss_cold (1.447 Vpp
+   measured at the clock pins), and it also times the rising differential
+   zero crossings of the two latches, IP-IN and QP-QN both ways. Each
+   crossing is named after the output whose rising edge it starts (lat0
+   for P0, which is QP-QN rising). The divider and the slices have their
+   own supply sources in the deck, so the power of each is read. ``make
+   floor`` runs it at ss_cold for seeds 1 to 40 three times: whole, with
+   the slices' kit devices held at nominal (``--nominal pulse_buffer``,
+   which gives them mm_ok=0 in the run's copy of the cell), and with the
+   divider's held at nominal (``--nominal divider``). Holding the slices
+   keeps every draw of the divider, and its latch sigmas match the whole
+   run to 0.01 degree. Holding the divider moves the slices' draws to other
+   numbers of the same seed. The waveforms of seeds 1 and 6 were checked
+   by eye first, and the latches and outputs run at full swing from about
+   1.5 ns. Between the first and the last 10 cycles of the window the output
+   offsets move by at most 0.94 degree (seed 6, whole run) and the latch
+   offsets by at most 0.18 degree, small against the errors.
+
+   The sigmas over the 40 seeds, against lat0 and P0, are listed below.
+   Every seed of every run divides.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Latch sigma (deg)
+        - Latch worst (deg)
+        - Output sigma, P1, P2, P3 (deg)
+        - Output worst (deg)
+        - Seeds within 4 deg
+      * - whole
+        - 0.84, 1.00, 0.79
+        - 2.84 (seed 17)
+        - 5.76, 6.76, 7.23
+        - 17.77 (seed 6)
+        - 4
+      * - slices at nominal
+        - 0.84, 1.00, 0.79
+        - 2.86 (seed 17)
+        - 2.33, 3.29, 2.29
+        - 10.26 (seed 17)
+        - 30
+      * - divider at nominal
+        - 0.04, 0.05, 0.04
+        - 0.11 (seed 40)
+        - 6.50, 6.92, 5.17
+        - 16.30 (seed 9)
+        - 6
+
+   The divider's own crossings stay within 2.9 degrees in every seed. The
+   same draws read through nominal slices give 2.3 to 3.3 degrees of sigma
+   at the outputs, and 10 seeds miss. Over the 40 seeds, the output offset
+   left after the latch offset is subtracted follows the mean differential
+   level of each latch and the difference of the two latch swings, and a
+   linear fit on these explains 87% to 91% of its variance. A latch's mean
+   differential level moves its crossing by 103 degrees a volt (8.4 V/ns
+   at the crossing), and the slices add 250 to 530 degrees a volt to it.
+   The slices' own draws give 5.2 to 6.9 degrees of sigma. The two shares
+   add as a root sum of squares to 7.7 degrees against 7.2 degrees for the
+   whole run, within the 11% spread of a sigma taken over 40 seeds.
+
+   The worst of 40 seeds is taken as the median, over 4000 trials, of the
+   worst of 40 draws from the covariance of the three output offsets that a
+   run measured. This is 2.39 to 2.55 times the largest per-output sigma in
+   the three runs, and 2.54 in the whole run, whose measured worst is 2.46
+   times its largest sigma. With 2.54, every seed within 4 degrees needs a
+   largest per-output sigma of 1.57 degrees. By Pelgrom's law, growing a
+   block's devices by an area factor A divides its share by the square
+   root of A. At the same current density and speed, its power and the
+   capacitance it presents grow by A. The kit's length and width draws
+   are absolute (2 nm and 4 nm), so they shrink as well only when L grows
+   with W or when the width is spread over separate instances. The power of
+   each block was read from the deck at tt without mismatch: 2.15 mW for
+   the divider, 5.89 mW for the four slices and 0.24 mW for the serializer
+   gates. Of the channel's 19.23 mW at tt, about 10.95 mW is then taken by
+   the receiver, the gm driver, the tank and the bias, which leaves 8.81 mW
+   for the divider and the slices under the 20 mW limit.
+
+   With the divider's share sd at power Pd and the slices' share ss at
+   power Ps, the least total power that brings the two shares to 1.57
+   degrees is ``(sd*sqrt(Pd) + ss*sqrt(Ps))**2 / 1.57**2``. Each block's
+   power is taken in proportion to its area, and every load between the
+   blocks and on the tank is left out, so this is a lower bound. It is
+   printed by ``make floor`` and listed below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Share now (deg)
+        - Share needed (deg)
+        - Area factor
+        - Gate area (um2)
+        - Power at tt (mW)
+      * - divider
+        - 3.29
+        - 0.74
+        - 19.6
+        - 113 now, 2210 needed
+        - 2.15 now, 42.0 needed
+      * - slices, four
+        - 6.92
+        - 1.39
+        - 24.9
+        - 103 now, 2570 needed
+        - 5.89 now, 146.5 needed
+      * - both
+        - 7.66
+        - 1.57
+        -
+        -
+        - 8.04 now, 188.4 needed, 8.81 allowed
+
+   Even with ideal slices, the divider's share alone needs A of 4.4 and
+   9.4 mW, which is more than the 8.81 mW left for both blocks. The
+   divider also loads the tank through its clock coupling, about 50 fF a
+   side (150 fF in series with about 75 fF of clock gates), and that load
+   grows by A. At A of 4.4 it adds about 170 fF a side, more than five bank
+   units of 31 fF, each one 150 MHz band step, while the slow corners
+   already sit on the band centres with the fixed MIM at 6 fF (7.8). At the
+   least-power point, the converter gates load each latch output with
+   about 450 fF instead of 18.1 fF (R15 in doc/design_review.rst), which
+   the divider's 555 ohm loads could not drive at 2.4 GHz, and this cost is
+   not counted above. Neither row can be met by sizing this divider and
+   these slices within the power limit and the tank's load. A slice whose
+   phase followed the latch crossings alone would leave the divider's 0.8
+   to 1.0 degree sigma and 2.9 degree worst, which meets 4 degrees in
+   these 40 seeds. That would be a new conversion, not a resizing.
+
+8.6 State
    The third attempt is built, because it is the only one that divides at
    every corner from power-up. The quadrature error and the mismatch
    division rows stay on signoff/pending with the figures above and those
-   of the sign-off run. A converter whose gain stages use devices of L of
-   0.2 um or more, fewer of them, each with more overdrive, is the next
-   step. It must be paid for within the 20 mW power limit, which the
-   channel now meets with little margin.
+   of the sign-off run. Resizing the divider and the slices to the limit
+   would take about 188 mW, and the divider's share alone about 9.4 mW,
+   against 8.81 mW for both (8.5). A conversion that reads only the
+   latches' differential crossings is the remaining step, and it must fit
+   the 0.77 mW that the 20 mW limit leaves.
 
 9. Model and yield
 ------------------

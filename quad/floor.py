@@ -126,6 +126,24 @@ def worst_of_seeds(covariance, seeds=40, trials=4000, seed=1):
     return float(np.median(np.abs(draws).max(axis=2).max(axis=1)))
 
 
+def least_power(sigmas, powers, target):
+    """Area factors of the shares that reach a target sigma at the least power.
+
+    Share i grown by an area factor A_i leaves sigma_i / sqrt(A_i) and takes
+    power P_i * A_i.  The shares add as a root sum of squares, and the least
+    total power is (sum of sigma_i * sqrt(P_i))**2 / target**2.  A factor
+    under 1 would mean a smaller block.
+    """
+    sigmas = np.asarray(sigmas, dtype=float)
+    powers = np.asarray(powers, dtype=float)
+    if sigmas.shape != powers.shape or np.any(sigmas <= 0) or np.any(powers <= 0) or target <= 0:
+        raise FloorError("sigmas, powers and the target must be positive, one power a sigma")
+    weights = sigmas * np.sqrt(powers)
+    shares = target ** 2 * weights / weights.sum()
+    factors = sigmas ** 2 / shares
+    return factors, float((powers * factors).sum())
+
+
 # ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
@@ -169,17 +187,45 @@ def run_seeds(corner, seeds, variants, jobs):
     """Run the deck for every seed of every variant, jobs at a time."""
     from quad import review
 
-    def one(seed, cell):
+    def one(corner, seed, cell):
         nominal = (cell,) if cell else ()
-        folder, _, failed = review.run(DECK, corner, RUNS.parent, seed, params=(), nominal=nominal)
+        folder, _, failed = review.run(DECK, corner, RUNS.parent, seed, nominal=nominal)
         return folder, failed
 
+    # The typical run without mismatch gives the power of each block
+    queue = [("tt", None, None)]
+    queue += [(corner, seed, VARIANTS[name][1]) for name in variants for seed in seeds]
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(one, seed, VARIANTS[name][1]) for name in variants for seed in seeds]
+        futures = [pool.submit(one, *job) for job in queue]
         failed = [folder for folder, bad in (future.result() for future in futures) if bad]
     for folder in failed:
         print(f"floor: {folder} failed, see its run.log", file=sys.stderr)
     return not failed
+
+
+def projection(runs, power_log, limit=QERR_LIMIT):
+    """Area and power each share needs for the worst of 40 seeds to meet the limit."""
+    power = read_run(power_log)
+    for name in ("divider_mw", "slices_mw"):
+        if name not in power:
+            raise FloorError(f"{power_log}: no {name}")
+    whole = spread(runs["full"], OUTPUTS)
+    largest = max(whole.values())
+    ratio = worst_of_seeds(np.cov(offsets(runs["full"], OUTPUTS), rowvar=False)) / largest
+    target = limit / ratio
+    sigmas = [max(spread(runs[name], OUTPUTS).values()) for name in ("slices_nominal", "divider_nominal")]
+    powers = [power["divider_mw"], power["slices_mw"]]
+    factors, total = least_power(sigmas, powers, target)
+    lines = [f"projection: worst of 40 is {ratio:.2f} times the largest sigma, so the largest sigma "
+             f"must be {target:.2f} deg or less",
+             f"  divider share {sigmas[0]:.2f} deg at {powers[0]:.2f} mW, "
+             f"slice share {sigmas[1]:.2f} deg at {powers[1]:.2f} mW "
+             f"(root sum {math.hypot(*sigmas):.2f} against {largest:.2f} whole)",
+             f"  least power: divider x{factors[0]:.1f} ({powers[0] * factors[0]:.1f} mW), "
+             f"slices x{factors[1]:.1f} ({powers[1] * factors[1]:.1f} mW), {total:.1f} mW in all",
+             f"  divider share alone: x{(sigmas[0] / target) ** 2:.1f} "
+             f"({powers[0] * (sigmas[0] / target) ** 2:.1f} mW) with ideal slices"]
+    return "\n".join(lines)
 
 
 def main(argv=None):
@@ -197,6 +243,7 @@ def main(argv=None):
     seeds = range(1, args.seeds + 1)
     if args.run and not run_seeds(args.corner, seeds, names, args.jobs):
         return 1
+    power_log = pathlib.Path(args.root) / "tt" / "run.log"
     try:
         runs = {name: collect(args.root, args.corner, seeds, suffix) for name, suffix in variants.items()}
     except FloorError as error:
@@ -205,6 +252,12 @@ def main(argv=None):
     print(seed_table(runs))
     for name, variant in runs.items():
         print(summary(name, variant))
+    if set(VARIANTS) <= set(runs):
+        try:
+            print(projection(runs, power_log))
+        except FloorError as error:
+            print(f"floor: {error}", file=sys.stderr)
+            return 1
     return 0
 
 

@@ -101,3 +101,23 @@ def test_main_prints_each_seed(tmp_path, capsys):
 def test_main_refuses_an_unknown_variant(tmp_path):
     with pytest.raises(SystemExit):
         floor.main(["--root", str(tmp_path), "--variant", "slices"])
+
+
+@pytest.mark.parametrize("sigmas, factors", [((3, 4), (21, 28)), ((4, 3), (28, 21))])
+def test_least_power_known_answer_in_either_order(sigmas, factors):
+    found, power = floor.least_power(sigmas, (1, 1), 1)
+    assert found == pytest.approx(factors)
+    assert power == pytest.approx(49)
+    assert np.sqrt(np.sum(np.array(sigmas) ** 2 / found)) == pytest.approx(1)
+
+
+def test_least_power_weighs_the_dearer_share():
+    found, power = floor.least_power((1, 1), (4, 1), 1)
+    assert found == pytest.approx((1.5, 3))
+    assert power == pytest.approx(9)
+
+
+@pytest.mark.parametrize("arguments", [((1, 2), (1,), 1), ((1, -2), (1, 1), 1), ((1, 2), (1, 1), 0)])
+def test_least_power_refuses_bad_input(arguments):
+    with pytest.raises(floor.FloorError):
+        floor.least_power(*arguments)
