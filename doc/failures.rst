@@ -476,8 +476,8 @@ the same in all three. Each attempt is listed with its run and best figure.
 
 8.5 Shares of the divider and the slices
    ``review/divider_floor.sp`` is the deck of 8.4 with the clock raised to
-   the 1.45 Vpp that the channel gives the divider at ss_cold (1.447 Vpp
-   measured at the clock pins), and it also times the rising differential
+   the 1.45 Vpp that the channel gives the divider at ss_cold (1.447 to
+   1.449 Vpp measured at the clock pins), and it also times the rising differential
    zero crossings of the two latches, IP-IN and QP-QN both ways. Each
    crossing is named after the output whose rising edge it starts (lat0
    for P0, which is QP-QN rising). The divider and the slices have their
@@ -530,9 +530,11 @@ the same in all three. Each attempt is listed with its run and best figure.
    at the outputs, and 10 seeds miss. Over the 40 seeds, the output offset
    left after the latch offset is subtracted follows the mean differential
    level of each latch and the difference of the two latch swings, and a
-   linear fit on these explains 87% to 91% of its variance. A latch's mean
-   differential level moves its crossing by 103 degrees a volt (8.4 V/ns
-   at the crossing), and the slices add 250 to 530 degrees a volt to it.
+   linear fit on these explains 85% to 91% of its variance (printed by
+   ``make floor``). A latch's mean differential level moves its crossing by
+   about 100 degrees a volt, from the slope of 8.4 V/ns at the crossing
+   (seed 1, slices at nominal), and the slices add 240 to 530 degrees a
+   volt of the latch that each output follows.
    The slices' own draws give 5.2 to 6.9 degrees of sigma. The two shares
    add as a root sum of squares to 7.7 degrees against 7.2 degrees for the
    whole run, within the 11% spread of a sigma taken over 40 seeds.
@@ -550,9 +552,10 @@ the same in all three. Each attempt is listed with its run and best figure.
    with W or when the width is spread over separate instances. The power of
    each block was read from the deck at tt without mismatch: 2.15 mW for
    the divider, 5.89 mW for the four slices and 0.24 mW for the serializer
-   gates. Of the channel's 19.23 mW at tt, about 10.95 mW is then taken by
-   the receiver, the gm driver, the tank and the bias, which leaves 8.81 mW
-   for the divider and the slices under the 20 mW limit.
+   gates. If the two blocks draw the same in the channel, about 10.95 mW
+   of the channel's 19.23 mW at tt is taken by the receiver, the gm
+   driver, the tank and the bias, which leaves 8.81 mW for the divider and
+   the slices under the 20 mW limit.
 
    With the divider's share sd at power Pd and the slices' share ss at
    power Ps, the least total power that brings the two shares to 1.57
@@ -597,10 +600,15 @@ the same in all three. Each attempt is listed with its run and best figure.
    units of 31 fF, each one 150 MHz band step, while the slow corners
    already sit on the band centres with the fixed MIM at 6 fF (7.8). At the
    least-power point, the converter gates load each latch output with
-   about 450 fF instead of 18.1 fF (R15 in doc/design_review.rst), which
-   the divider's 555 ohm loads could not drive at 2.4 GHz, and this cost is
-   not counted above. Neither row can be met by sizing this divider and
-   these slices within the power limit and the tank's load. A slice whose
+   about 450 fF instead of 18.1 fF (R15 in doc/design_review.rst). With
+   the 555 ohm loads that is a time constant of 0.25 ns against the
+   0.21 ns half period at 2.4 GHz, so the divider would have to grow again,
+   and this cost is not counted above. The quadrature error therefore
+   cannot be met by sizing this divider and these slices within the power
+   limit and the tank's load. Mismatch division is not bounded in the same
+   way, since the divider and the slices alone divide in all 120 runs, and
+   the channel's misses at ss_cold are those of the division row (4.12,
+   4.13). A slice whose
    phase followed the latch crossings alone would leave the divider's 0.8
    to 1.0 degree sigma and 2.9 degree worst, which meets 4 degrees in
    these 40 seeds. That would be a new conversion, not a resizing.

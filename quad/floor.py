@@ -30,6 +30,7 @@ VARIANTS = {"full": ("", None),
 LATCHES    = ("lat1", "lat2", "lat3")
 OUTPUTS    = ("p1", "p2", "p3")
 QERR_LIMIT = 4.0
+WINDOW     = (8e-9, 16.333e-9)
 FIGURE     = re.compile(r"^(?:\S+ \S+: )?([A-Za-z_]\w*) = (\S+)$")
 
 
@@ -124,6 +125,62 @@ def worst_of_seeds(covariance, seeds=40, trials=4000, seed=1):
     generator = np.random.default_rng(seed)
     draws = generator.multivariate_normal(np.zeros(len(covariance)), covariance, size=(trials, seeds))
     return float(np.median(np.abs(draws).max(axis=2).max(axis=1)))
+
+
+def latch_levels(waves, start=WINDOW[0], stop=WINDOW[1]):
+    """Mean differential level of each latch and the I swing less the Q swing (V).
+
+    The means are taken over time, since the simulator's steps crowd at the
+    edges and a plain mean of the samples leans towards them.
+    """
+    from quad.measure import MeasureError, peak_to_peak, window_mean
+
+    inphase = waves.node("ip") - waves.node("in")
+    quadrature = waves.node("qp") - waves.node("qn")
+    try:
+        return np.array([window_mean(waves.time, inphase, start, stop),
+                         window_mean(waves.time, quadrature, start, stop),
+                         peak_to_peak(waves.time, inphase, start, stop)
+                         - peak_to_peak(waves.time, quadrature, start, stop)])
+    except MeasureError as error:
+        raise FloorError(f"{waves.path}: {error}") from None
+
+
+def level_fit(levels, excess):
+    """Least-squares fit of each output's excess offset on the latch levels.
+
+    Returns the slopes (degrees a volt, one row an output) and the share of
+    each output's variance that the fit explains.
+    """
+    levels = np.asarray(levels, dtype=float)
+    excess = np.asarray(excess, dtype=float)
+    if levels.ndim != 2 or excess.ndim != 2 or len(levels) != len(excess) or len(levels) <= levels.shape[1] + 1:
+        raise FloorError("one row of levels and of offsets a seed, and more seeds than terms")
+    design = np.column_stack([np.ones(len(levels)), levels])
+    slopes, explained = [], []
+    for column in excess.T:
+        coefficients, *_ = np.linalg.lstsq(design, column, rcond=None)
+        variance = np.var(column)
+        explained.append(1 - np.var(column - design @ coefficients) / variance if variance > 0 else 1.0)
+        slopes.append(coefficients[1:])
+    return np.array(slopes), np.array(explained)
+
+
+def excess_fit(runs, root, corner, suffix):
+    """Fit of the output offsets beyond the latch offsets on each seed's latch levels."""
+    from quad.measure import MeasureError, read_raw
+
+    kept = dividing(runs)
+    levels, excess = [], []
+    for seed in sorted(kept):
+        try:
+            waves = read_raw(pathlib.Path(root) / f"{corner}_seed_{seed}{suffix}" / "waves.raw")
+        except MeasureError as error:
+            raise FloorError(str(error)) from None
+        levels.append(latch_levels(waves))
+        excess.append([kept[seed][f"offset_deg_{output}"] - kept[seed][f"offset_deg_{latch}"]
+                       for output, latch in zip(OUTPUTS, LATCHES)])
+    return level_fit(levels, excess)
 
 
 def least_power(sigmas, powers, target):
@@ -252,6 +309,17 @@ def main(argv=None):
     print(seed_table(runs))
     for name, variant in runs.items():
         print(summary(name, variant))
+    if "slices_nominal" in runs:
+        try:
+            slopes, explained = excess_fit(runs["slices_nominal"], args.root, args.corner,
+                                           VARIANTS["slices_nominal"][0])
+        except FloorError as error:
+            print(f"floor: {error}", file=sys.stderr)
+            return 1
+        print("slices_nominal: output offset less latch offset against mean I level, mean Q level "
+              "and I less Q swing (deg/V)")
+        for output, slope, share in zip(OUTPUTS, slopes, explained):
+            print(f"  {output} " + ", ".join(f"{value:.0f}" for value in slope) + f"; fit explains {share:.0%}")
     if set(VARIANTS) <= set(runs):
         try:
             print(projection(runs, power_log))

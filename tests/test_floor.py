@@ -121,3 +121,49 @@ def test_least_power_weighs_the_dearer_share():
 def test_least_power_refuses_bad_input(arguments):
     with pytest.raises(floor.FloorError):
         floor.least_power(*arguments)
+
+
+def test_level_fit_known_slopes():
+    generator = np.random.default_rng(3)
+    levels = generator.normal(0, 0.005, size=(40, 3))
+    excess = np.column_stack([300 * levels[:, 0], -500 * levels[:, 1] + 0.2, 40 * levels[:, 2]])
+    slopes, explained = floor.level_fit(levels, excess)
+    assert slopes[0] == pytest.approx([300, 0, 0], abs=1e-6)
+    assert slopes[1] == pytest.approx([0, -500, 0], abs=1e-6)
+    assert slopes[2] == pytest.approx([0, 0, 40], abs=1e-6)
+    assert explained == pytest.approx([1, 1, 1])
+
+
+def test_level_fit_refuses_too_few_seeds():
+    with pytest.raises(floor.FloorError):
+        floor.level_fit(np.zeros((4, 3)), np.zeros((4, 3)))
+    with pytest.raises(floor.FloorError):
+        floor.level_fit(np.zeros((10, 3)), np.zeros((9, 3)))
+
+
+class FakeWaves:
+    path = "fake.raw"
+
+    def __init__(self):
+        # uneven steps, crowded in the first half, as a simulator leaves them
+        self.time = np.concatenate([np.arange(0, 12e-9, 1e-12), np.arange(12e-9, 20e-9, 10e-12)])
+        swing = np.sin(2 * np.pi * 2.4e9 * self.time)
+        self.nodes = {"ip": 0.8 + 0.2 * swing + 0.004, "in": 0.8 - 0.2 * swing,
+                      "qp": 0.8 + 0.15 * swing, "qn": 0.8 - 0.15 * swing + 0.002}
+
+    def node(self, name):
+        return self.nodes[name]
+
+
+def test_latch_levels_signs_and_swing():
+    levels = floor.latch_levels(FakeWaves())
+    assert levels[0] == pytest.approx(0.004, abs=2e-4)
+    assert levels[1] == pytest.approx(-0.002, abs=2e-4)
+    assert levels[2] == pytest.approx(0.2, abs=0.01)
+
+
+def test_latch_levels_refuse_a_short_run():
+    waves = FakeWaves()
+    waves.time = waves.time / 4
+    with pytest.raises(floor.FloorError):
+        floor.latch_levels(waves)
