@@ -20,6 +20,7 @@ OUTPUTS    = ("p0", "p1", "p2", "p3")
 PARAMETERS = ("vt", "l", "w")
 QERR_LIMIT = 4.0
 PEAK_LEVEL = 0.8
+KEPT       = "kept at every step"
 
 
 class QuadratureError(Exception):
@@ -213,6 +214,29 @@ def lost_runs(record):
     return [(run["path"], run["parameter"], run["failure"]) for run in record["runs"] if run["shift"] is None]
 
 
+def collapse_runs(record):
+    """Collapse entries of a sensitivity record, one per block, as a list."""
+    collapse = record.get("collapse") or []
+    if isinstance(collapse, dict):
+        collapse = [collapse]
+    for entry in collapse:
+        finite(entry.get("threshold") if isinstance(entry, dict) else None,
+               f"{record['corner']}: collapse threshold")
+    return collapse
+
+
+def division_threshold(collapse):
+    """Narrowest model width that still divides, from the collapse runs.
+
+    The block whose pulse is lost at the wider width sets it. A block whose
+    pulse was kept at every step only shows that its narrowest width still
+    divides, so it sets the threshold only when no block lost its pulse.
+    """
+    found = [entry["threshold"] for entry in collapse if entry.get("bound") != KEPT]
+    kept = [entry["threshold"] for entry in collapse if entry.get("bound") == KEPT]
+    return max(found or kept or [0.0])
+
+
 def corner_yield(record, kit, samples=2000, seed=1, limit=QERR_LIMIT):
     lost = lost_runs(record)
     if lost:
@@ -237,8 +261,8 @@ def corner_yield(record, kit, samples=2000, seed=1, limit=QERR_LIMIT):
     high_enough = divides(widths, minimum)
 
     # The stepped runs found where a narrowing pulse stops crossing VDD/2
-    collapse = record.get("collapse") or {}
-    threshold = collapse.get("threshold") or 0.0
+    collapse = collapse_runs(record)
+    threshold = division_threshold(collapse)
     divided = divides(widths, np.full(len(OUTPUTS), threshold))
 
     absolute, centred = output_sigma(A, rise)
@@ -254,6 +278,7 @@ def corner_yield(record, kit, samples=2000, seed=1, limit=QERR_LIMIT):
         "samples": samples,
         "seed": seed,
         "baseline_error": float(quadrature_error(base[rise])[0]),
+        "clock_vpp": record["baseline"].get("clock_vpp"),
         "sigma_absolute": absolute,
         "sigma_centred": centred,
         "sigma_difference": difference_sigma(A, rise),

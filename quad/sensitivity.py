@@ -13,6 +13,7 @@ is checked on the netlists before it is used.
 import argparse
 import concurrent.futures
 import hashlib
+import inspect
 import json
 import os
 import pathlib
@@ -26,7 +27,7 @@ import numpy as np
 
 from quad import review
 from quad.measure import MeasureError, falling_edges, read_raw, rising_edges
-from quad.quadrature import kit_mismatch, sigmas
+from quad.quadrature import KEPT, kit_mismatch, sigmas
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "model" / "quadrature.sp"
@@ -46,7 +47,17 @@ PARAMETERS  = ("vt", "l", "w")
 # most devices moves a phase less than the simulator's resolution, so its
 # step is larger.
 STEP_SIGMAS = {"vt": 1.0, "l": 2.5, "w": 5.0}
-COLLAPSE_STEPS = (2, 3, 4, 5, 6)
+
+# At ss_hot the narrowest pulse still crossed VDD/2 at six steps, which left
+# only a bound on the division threshold, so the steps go on to 14.
+COLLAPSE_STEPS = (2, 3, 4, 5, 6, 8, 10, 12, 14)
+
+# Source amplitude (.param vpp) by corner. The deck's 1.2 Vpp source gives
+# 1.16 Vpp at the divider input. The channel delivers 1.10 Vpp there at
+# ss_hot (4.8 GHz, code 2, model bench), so ss_hot runs at that amplitude and
+# not above it. ss_cold keeps the source of the 40-seed block runs, below the
+# channel's 1.45 Vpp.
+CLOCK_VPP = {"ss_hot": 1.14}
 
 # Deck nets under a half clock period of delay: the latches trade places and
 # every slice takes the place of the next.
@@ -280,6 +291,20 @@ def alter_line(run):
 # Runs
 # ------------------------------------------------------------------------------
 
+def deck_text(text, corner_name, run):
+    """The deck with its corner's clock amplitude and one perturbation written in."""
+    if corner_name in CLOCK_VPP:
+        text, count = re.subn(r"^\.param vpp=\S+", f".param vpp={CLOCK_VPP[corner_name]:g}", text,
+                              count=1, flags=re.MULTILINE)
+        if count != 1:
+            raise SensitivityError(f"{DECK} has no '.param vpp=' line")
+    if run is not None:
+        if "* perturbation\n" not in text:
+            raise SensitivityError(f"{DECK} has no '* perturbation' line")
+        text = text.replace("* perturbation\n", alter_line(run) + "\n", 1)
+    return text
+
+
 def prepare(folder, corner, run):
     if folder.exists():
         shutil.rmtree(folder)
@@ -288,12 +313,33 @@ def prepare(folder, corner, run):
     shutil.copy(review.kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     review.cell_folder(folder / "cells", extracted=False)
     (folder / "benches").symlink_to(ROOT / "benches")
-    text = DECK.read_text()
-    if run is not None:
-        if "* perturbation\n" not in text:
-            raise SensitivityError(f"{DECK} has no '* perturbation' line")
-        text = text.replace("* perturbation\n", alter_line(run) + "\n", 1)
-    (folder / DECK.name).write_text(text)
+    (folder / DECK.name).write_text(deck_text(DECK.read_text(), corner.get("name"), run))
+
+
+def cycle_phase(edges, start, period, cycles):
+    """Phase in degrees at the window's middle of edges that come once a cycle.
+
+    Each edge is numbered by the cycle nearest to it once the signal's own
+    mean phase is removed, so an edge near the window's start counts once
+    whichever side of it a step moves it to.  The phase is read at the middle
+    of the window from a straight line through the edges, because the circuit
+    still drifts by up to 2 degrees over the window and a plain mean would
+    move with the choice of cycles.
+    """
+    turns = (np.asarray(edges, dtype=float) - start) / period
+    inside = turns[(turns >= 0) & (turns < cycles)]
+    if len(inside) == 0:
+        raise MeasureError(f"no edges in {cycles} cycles")
+    centre = np.angle(np.mean(np.exp(2j * np.pi * inside))) / (2 * np.pi)
+    number = np.round(turns - centre)
+    kept = (number >= 0) & (number < cycles)
+    turns, number = turns[kept], number[kept]
+    if len(turns) != cycles or len(np.unique(number)) != cycles:
+        raise MeasureError(f"{len(turns)} edges in {cycles} cycles")
+    if np.any(np.abs(turns - number - centre) > 0.25):
+        raise MeasureError("edges are not one a cycle")
+    line = np.polyfit(turns, turns - number, 1)
+    return float(np.polyval(line, cycles / 2) * 360 % 360)
 
 
 def edge_phases(raw):
@@ -306,18 +352,17 @@ def edge_phases(raw):
     for node in OUTPUTS + PHASES:
         v = waves.vector(f"v({node})")
         for kind, finder in (("rise", rising_edges), ("fall", falling_edges)):
-            edges = finder(t, v, half)
-            edges = edges[(edges >= start) & (edges < stop)]
-            if len(edges) != CYCLES:
-                raise MeasureError(f"{raw}: {node} has {len(edges)} {kind} edges in {CYCLES} cycles")
-            turns = (edges - start) / PERIOD
-            if np.any(np.abs(np.diff(turns) - 1) > 0.25):
-                raise MeasureError(f"{raw}: {node} {kind} edges are not one a cycle")
-            phases[f"{node}_{kind}"] = float(np.mean(turns - np.arange(CYCLES)) * 360)
+            try:
+                phases[f"{node}_{kind}"] = cycle_phase(finder(t, v, half), start, PERIOD, CYCLES)
+            except MeasureError as lost:
+                raise MeasureError(f"{raw}: {node} {kind}: {lost}") from None
         if node in OUTPUTS:
             cycle = np.floor((t - start) / PERIOD)
             peaks = [v[cycle == number].max() for number in range(CYCLES)]
             phases[f"{node}_peak"] = float(np.mean(peaks) / (2 * half))
+    window = (t >= start) & (t <= stop)
+    clock = waves.vector("v(ckp)") - waves.vector("v(ckn)")
+    phases["clock_vpp"] = float(np.ptp(clock[window]))
     return phases
 
 
@@ -326,6 +371,10 @@ def fingerprint(folder):
     for path in sorted(folder.glob("*.sp")) + sorted(folder.glob("*.inc")) + sorted((folder / "cells").glob("*")):
         digest.update(path.name.encode() + path.read_bytes())
     digest.update((ROOT / "benches" / "fixture.spice").read_bytes())
+
+    # phases kept from an older edge criterion are measured again
+    for function in (edge_phases, cycle_phase):
+        digest.update(inspect.getsource(function).encode())
     return digest.hexdigest()
 
 
@@ -410,20 +459,39 @@ def state_shifts(phases, base):
     return shift
 
 
+def central(up, down):
+    """Shift of one step from runs at plus and minus that step, or None if either lost division."""
+    if up is None or down is None:
+        return None
+    missing = [edge for edge in EDGES if edge not in up or edge not in down]
+    if missing:
+        raise SensitivityError(f"shifts have no {', '.join(missing)}")
+    return {edge: (up[edge] - down[edge]) / 2 for edge in EDGES}
+
+
 def collect(corner_name, out=OUT, jobs=2, deck=DECK):
     layout = plan(deck)
-    base, shifts, failures, seconds = measure(corner_name, layout["runs"], out, jobs)
-    for run in layout["runs"]:
-        run["shift"] = shifts[run["label"]]
-        if run["label"] in failures:
-            run["failure"] = failures[run["label"]]
+
+    # Every step is also taken the other way and the slope read from the
+    # difference, because some steps move an edge unevenly with their sign
+    # (length steps on the divider up to 28% apart at ss_hot, the converter's
+    # threshold steps 20% at ss_cold).
+    mirrored = [run_entry(run["path"], run["model"], run["size"], run["parameter"], -run["step"])
+                for run in layout["runs"]]
+    base, shifts, failures, seconds = measure(corner_name, layout["runs"] + mirrored, out, jobs)
+    for run, other in zip(layout["runs"], mirrored):
+        run["plus"], run["minus"] = shifts[run["label"]], shifts[other["label"]]
+        run["shift"] = central(run["plus"], run["minus"])
+        lost = [failures[label] for label in (run["label"], other["label"]) if label in failures]
+        if lost:
+            run["failure"] = "; ".join(lost)
     record = {"corner": corner_name, "edges": list(EDGES), "settle": SETTLE, "cycles": CYCLES,
               "period": PERIOD, "baseline": base, "runs": layout["runs"], "devices": layout["devices"],
               "slices": layout["slices"], "divider_symmetry": layout["divider_symmetry"],
               "run_seconds": seconds}
     if not failures:
-        record["collapse"] = collapse(corner_name, record, out, jobs)
-        record["run_seconds"] += record["collapse"]["run_seconds"]
+        record["collapse"] = [collapse(corner_name, record, out, jobs, block) for block in ("xdiv", "xb0")]
+        record["run_seconds"] += sum(entry["run_seconds"] for entry in record["collapse"])
     return record
 
 
@@ -431,17 +499,22 @@ def collect(corner_name, out=OUT, jobs=2, deck=DECK):
 # Pulse collapse
 # ------------------------------------------------------------------------------
 
-def collapse(corner_name, record, out=OUT, jobs=2):
+def collapse(corner_name, record, out=OUT, jobs=2, block=None):
     """Linear-model width at which a narrowing output stops crossing VDD/2.
 
-    The run that narrows one output fastest is repeated at growing steps until
-    that output's pulse is lost, and the threshold is taken halfway between
-    the model widths of the last step kept and the first step lost.
+    The threshold run that narrows one output fastest, among the devices of
+    one block instance when given, is repeated at growing steps until that
+    output's pulse is lost, and the threshold is taken halfway between the
+    model widths of the last step kept and the first step lost.
     """
     width = {output: (record["baseline"][f"{output}_fall"] - record["baseline"][f"{output}_rise"]) % 360
              for output in OUTPUTS}
     narrowing = []
+    # Threshold steps only: 14 length steps take a 0.13 um device to 60 nm,
+    # where the model no longer converges.
     for run in record["runs"]:
+        if run["parameter"] != "vt" or block and run["path"].split(".")[0] != block:
+            continue
         for output in OUTPUTS:
             change = run["shift"][f"{output}_fall"] - run["shift"][f"{output}_rise"]
             narrowing.append((-abs(change), run["label"], output, change, run))
@@ -454,7 +527,7 @@ def collapse(corner_name, record, out=OUT, jobs=2):
     lost = [run["label"] in failures for run in runs]
     first = lost.index(True) if True in lost else len(lost)
     if first == len(lost):
-        threshold, bound = model[-1], "kept at every step"
+        threshold, bound = model[-1], KEPT
     elif first == 0:
         threshold, bound = model[0], "lost at the first step"
     else:
@@ -471,7 +544,7 @@ def linearity(corner_name, paths, out=OUT, jobs=2):
     """Rising-edge shifts of a few devices at -2, -1, +1 and +2 steps, and one rotated copy."""
     layout = plan()
     main = json.loads((out / f"sensitivity_{corner_name}.json").read_text())
-    single = {(run["path"], run["parameter"]): run["shift"] for run in main["runs"]}
+    single = {(run["path"], run["parameter"]): run.get("plus", run["shift"]) for run in main["runs"]}
     chosen = [run for run in layout["runs"] if run["path"] in paths and run["parameter"] in ("vt", "l")]
     runs = [run_entry(run["path"], run["model"], run["size"], run["parameter"], factor * run["step"])
             for run in chosen for factor in (-2, -1, 2)]

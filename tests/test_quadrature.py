@@ -167,3 +167,73 @@ def test_latch_pair_rotates_onto_its_twin(tmp_path):
     step = sensitivity.automorphism(ports, elements, {"a": "b", "b": "a", "t": "t", "vss": "vss"})
     assert step == {"xm1": "xm2", "xm2": "xm1", "xm3": "xm3"}
     assert sensitivity.automorphism(ports, elements, {"a": "t", "b": "a", "t": "b", "vss": "vss"}) is None
+
+
+# ------------------------------------------------------------------------------
+# Report of both corners
+# ------------------------------------------------------------------------------
+
+def corner_result(name, scale, clock):
+    record = two_devices()
+    record["corner"] = name
+    record["baseline"]["clock_vpp"] = clock
+    for run in record["runs"]:
+        run["shift"] = {edge: scale * value for edge, value in run["shift"].items()}
+    return quadrature.corner_yield(record, KIT, samples=2000, seed=3)
+
+
+@pytest.mark.parametrize("order", [("ss_cold", "ss_hot"), ("ss_hot", "ss_cold")])
+def test_report_prints_both_corners_and_the_worst(order):
+    from quad import yield_report
+    made = {"ss_cold": corner_result("ss_cold", 1.0, 1.163), "ss_hot": corner_result("ss_hot", 3.0, 1.104)}
+    assert made["ss_hot"]["qerr_yield"] < made["ss_cold"]["qerr_yield"]
+    text = yield_report.report({name: made[name] for name in order}, 1.0)
+    assert "ss_cold: 6 draws, clock 1.16 Vpp at the divider input" in text
+    assert "ss_hot: 6 draws, clock 1.10 Vpp at the divider input" in text
+    assert f"worst corner ss_hot: {100 * made['ss_hot']['qerr_yield']:.1f} %" in text
+
+
+# ------------------------------------------------------------------------------
+# Division threshold of two blocks
+# ------------------------------------------------------------------------------
+
+def with_collapse(*thresholds):
+    record = two_devices()
+    record["collapse"] = [{"threshold": value} for value in thresholds]
+    return record
+
+
+@pytest.mark.parametrize("thresholds", [(40.0, 79.0), (79.0, 40.0)])
+def test_wider_collapse_threshold_sets_division_in_both_orders(thresholds):
+    both = quadrature.corner_yield(with_collapse(*thresholds), KIT, samples=2000, seed=3)
+    alone = quadrature.corner_yield(with_collapse(79.0), KIT, samples=2000, seed=3)
+    assert both["threshold"] == 79.0
+    assert both["division_yield"] == alone["division_yield"]
+    assert 0 < both["division_yield"] < 1
+
+
+def test_single_collapse_entry_is_still_read():
+    record = two_devices()
+    record["collapse"] = {"threshold": 79.0}
+    assert quadrature.corner_yield(record, KIT, samples=200, seed=3)["threshold"] == 79.0
+
+
+def test_collapse_without_threshold_fails():
+    record = two_devices()
+    record["collapse"] = [{"threshold": 60.0}, {"run": "xdiv.xmh1.l+5e-09"}]
+    with pytest.raises(quadrature.QuadratureError, match="collapse threshold"):
+        quadrature.corner_yield(record, KIT, samples=200, seed=3)
+
+
+@pytest.mark.parametrize("entries", [
+    [{"threshold": 54.0, "bound": ""}, {"threshold": 69.0, "bound": quadrature.KEPT}],
+    [{"threshold": 69.0, "bound": quadrature.KEPT}, {"threshold": 54.0, "bound": ""}],
+])
+def test_block_kept_at_every_step_does_not_set_a_found_threshold(entries):
+    assert quadrature.division_threshold(entries) == 54.0
+
+
+def test_bound_is_used_when_no_block_lost_its_pulse():
+    entries = [{"threshold": 69.0, "bound": quadrature.KEPT}, {"threshold": 58.0, "bound": quadrature.KEPT}]
+    assert quadrature.division_threshold(entries) == 69.0
+    assert quadrature.division_threshold([]) == 0.0
