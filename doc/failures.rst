@@ -508,9 +508,11 @@ the same in all three. Each attempt is listed with its run and best figure.
 9.4 Convex converter sensitivities
    The converter input device and the first inverter move the phase
    unevenly with the sign of the threshold step (+1.31 against -0.84
-   degrees at one sigma at ss_cold), so one-sided steps overstate their
-   slope by about 20%. Not fixed; the model's sigma reads 5% to 10% above
-   the 40-seed run.
+   degrees at one sigma at ss_cold), so one-sided steps overstated their
+   slope by about 20%. The length steps of the divider's data and
+   regenerative devices do the same at ss_hot (-1.51 against +1.19 degrees
+   on P0's rise, up to 28% apart). Every step is now taken both ways and
+   the slope read from the difference.
 
 9.5 Standard cells missing in the command bench
    The model's channel deck stopped at an unknown subcircuit
@@ -540,6 +542,41 @@ the same in all three. Each attempt is listed with its run and best figure.
    made with ``let`` were lost with the next analysis. The decks call
    ``setplot previous`` after each noise run and set their vectors again
    after each analysis.
+
+9.10 Edges at the window's start read as lost division
+   At ss_hot three one-sigma steps (threshold and length of a data device,
+   length of a regenerative device) were recorded as stopping division, and
+   ``make yield`` drew no ss_hot sample. Their waveforms divide in every
+   cycle. PH3 rises and PH1 falls within 2 degrees of the start of the
+   20-cycle window, and the common phase still drifts by 1.7 degrees across
+   the window, so a step of one degree put the first edge before the window
+   and the last one after it. The runner counted 19 edges and took that for
+   a lost pulse. Each edge is now numbered by the cycle nearest to it about
+   the signal's own mean phase, and a run is lost only when a cycle has no
+   edge or two, or the edges are not one a cycle. The phase is read at the
+   window's middle from a straight line through the edges, so that the
+   drift does not move it with the choice of cycles.
+
+9.11 Perturbation clock above the channel's at ss_hot
+   The perturbation deck's 1.2 Vpp source gives 1.16 Vpp at the divider
+   input at both slow corners. The channel gives 1.10 Vpp there at ss_hot
+   (4.8 GHz, code 2, ``model`` bench), so the ss_hot runs were driven 5%
+   harder than the circuit they stand for. The ss_hot runs now use a
+   1.14 Vpp source, which gives 1.10 Vpp at the divider input. ss_cold keeps
+   1.16 Vpp, under the channel's 1.45 Vpp and equal to the 40-seed block
+   runs.
+
+9.12 Collapse runs kept at every step
+   The collapse runs stepped one device at most six times. At ss_hot the
+   divider's regenerative device still divided at six length steps
+   (58 degrees of model width), and at ss_cold the converter input device of
+   a slice at six threshold steps (71 degrees), so each gave only a bound.
+   The 93.7% division yield reported before at ss_cold was read against a
+   threshold from at most six steps. The steps now go on to 14, and one threshold run of the divider
+   and one of a slice are stepped. The block that loses its pulse at the
+   wider model width sets the division threshold. Length steps are not used
+   for collapse, because 14 of them take a 0.13 um device to 60 nm, where
+   ngspice stopped with 'timestep too small' at ss_cold.
 
 10. Supply ripple
 -----------------
