@@ -48,8 +48,8 @@ PARAMETERS  = ("vt", "l", "w")
 # step is larger.
 STEP_SIGMAS = {"vt": 1.0, "l": 2.5, "w": 5.0}
 
-# At ss_hot the narrowest pulse still crossed VDD/2 at six steps, which left
-# only a bound on the division threshold, so the steps go on to 14.
+# At six steps the narrowing pulse still crossed VDD/2 at both slow corners,
+# which gave only a bound on the division threshold, so the steps go on to 14.
 COLLAPSE_STEPS = (2, 3, 4, 5, 6, 8, 10, 12, 14)
 
 # Source amplitude (.param vpp) by corner. The deck's 1.2 Vpp source gives
