@@ -19,25 +19,29 @@ Cw1  X    VSS  2f                                        ; wire estimate, 15 um 
 Cw2  Y    VSS  2f
 
 * ------------------------------------------------------------------------------
-* CMOS gain to full swing
+* Self-biased first stage
 * ------------------------------------------------------------------------------
 
-* The first inverter sets the phase duty cycle from the slow Y swing. With a
-* P/N of 3 the phase was high for about 65% of the cycle at ss_hot, so the next
-* phase rose before the inverse of the one after had risen and the NAND2 window
-* closed. At 5.2 GHz a P/N of 2 left runt phases at ss_cold and one of 2.5 at
-* ss_hot, and 2.25 sits between them.
-
-XN1a Y1   Y    VSS  VSS sg13_lv_nmos w=1u l=0.13u        ; small, Y slews slowly and the stage draws crowbar current
-XN1b Y1   Y    VSS  VSS sg13_lv_nmos w=1u l=0.13u        ; separate instances average the length draw
-XP1a Y1   Y    VDD  VDD sg13_lv_pmos w=2.25u l=0.13u     ; P/N of 2.25, phase high under half the cycle
-XP1b Y1   Y    VDD  VDD sg13_lv_pmos w=2.25u l=0.13u
+* XRF holds the first inverter at its own trip point, so the phase duty cycle
+* no longer depends on where Y swings against a separate threshold. It also
+* carries any DC difference of the converter currents with its full
+* resistance, which moves Y1 against the second inverter's trip point under
+* mismatch (doc/failures.rst 8.6).
+XN1a Y1   Y    VSS  VSS sg13_lv_nmos w=1.5u l=0.2u       ; L of 0.2 um for the trip draw, two instances average the length draw
+XN1b Y1   Y    VSS  VSS sg13_lv_nmos w=1.5u l=0.2u
+XP1a Y1   Y    VDD  VDD sg13_lv_pmos w=3.5u l=0.2u       ; P/N of 2.3, Y rests at 0.50 to 0.53 V at ss_cold
+XP1b Y1   Y    VDD  VDD sg13_lv_pmos w=3.5u l=0.2u
+XRF  Y1   Y    VSS  rppd w=0.5u l=29u b=0                ; about 15 kohm, the 10 kohm first cut gave runt pulses at 5.2 GHz
 Cw3  Y1   VSS  2f
 
-XN2a Y2   Y1   VSS  VSS sg13_lv_nmos w=1.5u l=0.13u
-XN2b Y2   Y1   VSS  VSS sg13_lv_nmos w=1.5u l=0.13u
-XP2a Y2   Y1   VDD  VDD sg13_lv_pmos w=3.5u l=0.13u
-XP2b Y2   Y1   VDD  VDD sg13_lv_pmos w=3.5u l=0.13u
+* ------------------------------------------------------------------------------
+* Phase driver
+* ------------------------------------------------------------------------------
+
+XN2a Y2   Y1   VSS  VSS sg13_lv_nmos w=1.75u l=0.13u     ; P/N of 1.7 keeps the phase high 46% to 56% at 5.2 GHz
+XN2b Y2   Y1   VSS  VSS sg13_lv_nmos w=1.75u l=0.13u
+XP2a Y2   Y1   VDD  VDD sg13_lv_pmos w=3u l=0.13u        ; with XN2 drives the 15 um of phase-driver gate
+XP2b Y2   Y1   VDD  VDD sg13_lv_pmos w=3u l=0.13u
 Cw4  Y2   VSS  2f
 
 XN3a PH   Y2   VSS  VSS sg13_lv_nmos w=1.5u l=0.13u      ; drives a NAND2 input and an inverter in two other slices

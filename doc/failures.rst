@@ -483,6 +483,85 @@ the same in all three. Each attempt is listed with its run and best figure.
    step. It must be paid for within the 20 mW power limit, which the
    channel now meets with little margin.
 
+8.6 Fourth attempt, feedback resistor around the first inverter
+   The converter pair and its mirror load are kept, and the three inverters
+   after it are replaced by an inverter at L of 0.2 um with about 15 kohm
+   of rppd from its output (Y1) back to Y, a second inverter and the phase
+   driver. The resistor biases the first stage at its own trip point, so
+   the duty cycle of the phase no longer depends on where Y swings against
+   a separate threshold. The pulse gate and the output inverter are
+   unchanged. A first cut with 10 kohm and a P/N of 1.25 in the second
+   inverter divided in the block deck but gave runt pulses in the channel
+   at ss_cold and ss_hot, code 0, edge 0. In the block deck at ss_hot,
+   5.2 GHz its phases were high for 65% to 67% of the cycle (61% to 63% at
+   ss_cold), and the inverse of the phase after rose only to 0.83 V. The
+   cut below (15 kohm, P/N of 1.7) keeps the phases high for 46% to 56% of
+   the cycle there.
+
+   The runs of the final cut are listed below.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 60
+
+      * - Run
+        - Result
+      * - ``review/divider_buffers.sp`` at 1.0 and 1.4 Vpp, tt, ss_cold,
+          ss_hot and ff_cold
+        - divides in all 8, duty cycle 24.45% (ss_hot, 1.4 Vpp) to 26.32%
+          (tt, 1.0 Vpp), slice current 5.02 mA at tt against 4.91 mA for
+          the third attempt
+      * - ``band``, every corner, code and edge (32 runs)
+        - divides in all 32, ss_cold, code 0, edge 0 included, settling
+          0.59% at worst, device voltage 1.489 V at worst
+      * - ``typical`` at tt
+        - in order, duty cycle 25.81% to 26.88%, 19.36 mW
+      * - ``review/divider_mismatch.sp`` at ss_cold, seeds 1 to 10, 15 to
+          18 and 28 to 31
+        - all 18 divide, sigma against P0 of 10.0 degrees (P1), 10.6 (P2)
+          and 10.3 (P3), worst 30.5 degrees (seed 9), 15.0 at seed 8, one
+          seed under 4 degrees
+
+   The quadrature error is worse than the third attempt's (6.0 to 8.6
+   degrees over the same seeds, 8.4), so the channel's mismatch bench was
+   not run. A probe of seed 5 shows the latch crossings within 1.6 degrees
+   of quadrature, while the delay from each latch crossing to the rise of
+   its phase spans 259 to 288 degrees over the four slices (251 to 268
+   degrees for the third attempt on the same seed). Removing the draws of
+   just one NMOS in each of the first and second inverters moved P1 from
+   21.7 to 9.2 degrees and P2 from 0.1 to 7.5 degrees. The likely cause is
+   the DC gain of the new stage. Y is the pair's own drain, so the
+   converter current depends on the level at which the first inverter
+   holds Y, and the resistor carries any DC difference of the two
+   converter currents with its full 15 kohm, far above the transimpedance
+   it gives at 2.4 GHz. A few mV of trip-point draw then move the level of
+   Y1 by tens of mV against the second inverter's trip point (the mean of
+   Y1 differed by up to 94 mV between the slices of seed 5). A converter
+   bench with ideal latch inputs, run before the block deck and not kept,
+   gave a delay sigma of 5.0 ps per slice against 7.3 ps for the third
+   attempt over 24 seeds and did not show this.
+
+   Three other forms were tried in that converter bench and in the block
+   deck and dropped. A pair with two PMOS mirrors and an NMOS mirror,
+   pushing and pulling one output, lost its steering at 1.08 V: the PMOS
+   diode nodes sit below the inputs by more than an NMOS threshold, so the
+   on device of the pair runs in triode, the pair steers its tail only
+   about 2:1, and the output was a triangle of 0.2 to 1.0 V at tt. Under
+   mismatch at ss_cold its high-impedance output did not switch in half or
+   more of the seeds for each of three sizings. The same mirrors on two
+   common-source devices without a tail gave a sine of 0.3 to 0.97 V at tt,
+   lagging the input by about 90 degrees. A coupling capacitor of about
+   100 fF between Y and the self-biased inverter, with Y tied to the diode
+   node by 6 or 12 kohm, lost gain, and at ss_hot, 5.2 GHz the phases were
+   high for only 22% to 37% of the cycle.
+
+   The fourth attempt is now the slice in cells/pulse_buffer.spice, since
+   it is the first to divide in all 32 band runs. Its quadrature error
+   under mismatch is worse, and the mismatch rows stay open. A gain chain
+   whose DC gain does not exceed its gain at 2.4 GHz is the next step, for
+   example inverters with both a series and a feedback resistor, each
+   biased at its own trip point.
+
 9. Model and yield
 ------------------
 
