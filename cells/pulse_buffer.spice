@@ -23,10 +23,9 @@ Cw2  Y    VSS  2f
 * ------------------------------------------------------------------------------
 
 * XRF holds the first inverter at its own trip point, so the phase duty cycle
-* no longer depends on where Y swings against a separate threshold. It also
-* carries any DC difference of the converter currents with its full
-* resistance, which moves Y1 against the second inverter's trip point under
-* mismatch (doc/failures.rst 8.6).
+* no longer depends on where Y swings against a separate threshold. Under
+* mismatch at ss_cold the phases spread more than with three plain inverters
+* (doc/failures.rst 8.6).
 XN1a Y1   Y    VSS  VSS sg13_lv_nmos w=1.5u l=0.2u       ; L of 0.2 um for the trip draw, two instances average the length draw
 XN1b Y1   Y    VSS  VSS sg13_lv_nmos w=1.5u l=0.2u
 XP1a Y1   Y    VDD  VDD sg13_lv_pmos w=3.5u l=0.2u       ; P/N of 2.3, Y rests at 0.50 to 0.53 V at ss_cold

@@ -495,10 +495,11 @@ the same in all three. Each attempt is listed with its run and best figure.
    at ss_cold and ss_hot, code 0, edge 0. In the block deck at ss_hot,
    5.2 GHz its phases were high for 65% to 67% of the cycle (61% to 63% at
    ss_cold), and the inverse of the phase after rose only to 0.83 V. The
-   cut below (15 kohm, P/N of 1.7) keeps the phases high for 46% to 56% of
+   final cut (15 kohm, P/N of 1.7) keeps the phases high for 46% to 56% of
    the cycle there.
 
-   The runs of the final cut are listed below.
+   The runs of the final cut are listed below. The channel benches ran
+   through ``signoff sim`` on the extracted core.
 
    .. list-table::
       :header-rows: 1
@@ -509,13 +510,16 @@ the same in all three. Each attempt is listed with its run and best figure.
       * - ``review/divider_buffers.sp`` at 1.0 and 1.4 Vpp, tt, ss_cold,
           ss_hot and ff_cold
         - divides in all 8, duty cycle 24.45% (ss_hot, 1.4 Vpp) to 26.32%
-          (tt, 1.0 Vpp), slice current 5.02 mA at tt against 4.91 mA for
-          the third attempt
+          (tt, 1.0 Vpp), slice current 5.02 mA at tt, 1.4 Vpp, against
+          4.91 mA for the third attempt
       * - ``band``, every corner, code and edge (32 runs)
         - divides in all 32, ss_cold, code 0, edge 0 included, settling
           0.59% at worst, device voltage 1.489 V at worst
       * - ``typical`` at tt
         - in order, duty cycle 25.81% to 26.88%, 19.36 mW
+      * - ``ring`` at ff_cold, codes 0 to 3
+        - ringing 6.56 to 9.40 mV (8.20 mV at worst before), device
+          voltage 1.496 V at worst, settling 0.015% at worst
       * - ``review/divider_mismatch.sp`` at ss_cold, seeds 1 to 10, 15 to
           18 and 28 to 31
         - all 18 divide, sigma against P0 of 10.0 degrees (P1), 10.6 (P2)
@@ -527,19 +531,23 @@ the same in all three. Each attempt is listed with its run and best figure.
    not run. A probe of seed 5 shows the latch crossings within 1.6 degrees
    of quadrature, while the delay from each latch crossing to the rise of
    its phase spans 259 to 288 degrees over the four slices (251 to 268
-   degrees for the third attempt on the same seed). Removing the draws of
-   just one NMOS in each of the first and second inverters moved P1 from
-   21.7 to 9.2 degrees and P2 from 0.1 to 7.5 degrees. The likely cause is
-   the DC gain of the new stage. Y is the pair's own drain, so the
-   converter current depends on the level at which the first inverter
-   holds Y, and the resistor carries any DC difference of the two
-   converter currents with its full 15 kohm, far above the transimpedance
-   it gives at 2.4 GHz. A few mV of trip-point draw then move the level of
-   Y1 by tens of mV against the second inverter's trip point (the mean of
-   Y1 differed by up to 94 mV between the slices of seed 5). A converter
-   bench with ideal latch inputs, run before the block deck and not kept,
-   gave a delay sigma of 5.0 ps per slice against 7.3 ps for the third
-   attempt over 24 seeds and did not show this.
+   degrees for the third attempt on the same seed), and the mean of Y1
+   differed by up to 94 mV between the slices. With the draws of one group
+   of devices removed at a time, seed 5 moved P1 (21.7 degrees) by 14.8
+   degrees for the converter, 9.6 for the pulse gate with its inverters,
+   8.9 for the phase driver, 6.5 for the first inverter and 3.6 for the
+   second. In seed 9 (30.5 degrees at P3) the converter's draws moved P3
+   by 25.7 degrees and those of the pulse gate by 15.6, so no single stage
+   sets the error, but the converter weighs most. A feedback resistor of
+   10 kohm in place of 15 kohm changed seeds 5 and 9 by under 2 degrees.
+   The cause was not isolated. A candidate is that Y, the pair's own
+   drain, is now held at the first inverter's trip point, so the balance
+   of the converter's two currents depends on that level, and both the
+   converter's draws and the inverter's trip draw act as an offset current
+   that the slow Y1 turns into delay. A converter bench with ideal latch
+   inputs, run before the block deck and not kept, gave a delay sigma of
+   5.0 ps per slice against 7.3 ps for the third attempt over 24 seeds and
+   did not show this.
 
    Three other forms were tried in that converter bench and in the block
    deck and dropped. A pair with two PMOS mirrors and an NMOS mirror,
@@ -557,10 +565,9 @@ the same in all three. Each attempt is listed with its run and best figure.
 
    The fourth attempt is now the slice in cells/pulse_buffer.spice, since
    it is the first to divide in all 32 band runs. Its quadrature error
-   under mismatch is worse, and the mismatch rows stay open. A gain chain
-   whose DC gain does not exceed its gain at 2.4 GHz is the next step, for
-   example inverters with both a series and a feedback resistor, each
-   biased at its own trip point.
+   under mismatch is worse, and the mismatch rows stay open. The next step
+   is the same removal of draws by group over several seeds, to find the
+   stages that set the sigma before a fifth form is built.
 
 9. Model and yield
 ------------------
