@@ -519,7 +519,8 @@ the same in all three. Each attempt is listed with its run and best figure.
         - in order, duty cycle 25.81% to 26.88%, 19.36 mW
       * - ``ring`` at ff_cold, codes 0 to 3
         - ringing 6.56 to 9.40 mV (8.20 mV at worst before), device
-          voltage 1.496 V at worst, settling 0.015% at worst
+          voltage 1.496 V at worst (a PMOS of the serializer load),
+          settling 0.015% at worst
       * - ``review/divider_mismatch.sp`` at ss_cold, seeds 1 to 10, 15 to
           18 and 28 to 31
         - all 18 divide, sigma against P0 of 10.0 degrees (P1), 10.6 (P2)
