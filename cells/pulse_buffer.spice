@@ -37,7 +37,7 @@ Cw3  Y1   VSS  2f
 * Phase driver
 * ------------------------------------------------------------------------------
 
-XN2a Y2   Y1   VSS  VSS sg13_lv_nmos w=1.75u l=0.13u     ; P/N of 1.7 keeps the phase high 46% to 56% at 5.2 GHz
+XN2a Y2   Y1   VSS  VSS sg13_lv_nmos w=1.75u l=0.13u     ; P/N of 1.7 keeps the phase high 46% to 56% at ss_cold and ss_hot, 5.2 GHz
 XN2b Y2   Y1   VSS  VSS sg13_lv_nmos w=1.75u l=0.13u
 XP2a Y2   Y1   VDD  VDD sg13_lv_pmos w=3u l=0.13u        ; with XN2 drives the 15 um of phase-driver gate
 XP2b Y2   Y1   VDD  VDD sg13_lv_pmos w=3u l=0.13u
