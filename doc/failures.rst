@@ -615,16 +615,6 @@ the same in all three. Each attempt is listed with its run and best figure.
    to 1.0 degree sigma and 2.9 degree worst, which meets 4 degrees in
    these 40 seeds. That would be a new conversion, not a resizing.
 
-8.6 State
-   The third attempt is built, because it is the only one that divides at
-   every corner from power-up. The quadrature error and the mismatch
-   division rows stay on signoff/pending with the figures above and those
-   of the sign-off run. Resizing the divider and the slices to the limit
-   would take about 188 mW, and the divider's share alone about 9.4 mW,
-   against 8.81 mW for both (8.5). A conversion that reads only the
-   latches' differential crossings is the remaining step, and it must fit
-   the 0.77 mW that the 20 mW limit leaves.
-
 8.6 Fourth attempt, feedback resistor around the first inverter
    The converter pair and its mirror load are kept, and the three inverters
    after it are replaced by an inverter at L of 0.2 um with about 15 kohm
@@ -670,27 +660,27 @@ the same in all three. Each attempt is listed with its run and best figure.
           seed under 4 degrees
 
    The quadrature error is worse than the third attempt's (6.0 to 8.6
-   degrees over the same seeds, 8.4), so the channel's mismatch bench was
-   not run. A probe of seed 5 shows the latch crossings within 1.6 degrees
-   of quadrature, while the delay from each latch crossing to the rise of
-   its phase spans 259 to 288 degrees over the four slices (251 to 268
-   degrees for the third attempt on the same seed), and the mean of Y1
-   differed by up to 94 mV between the slices. With the draws of one group
-   of devices removed at a time, seed 5 moved P1 (21.7 degrees) by 14.8
-   degrees for the converter, 9.6 for the pulse gate with its inverters,
-   8.9 for the phase driver, 6.5 for the first inverter and 3.6 for the
-   second. In seed 9 (30.5 degrees at P3) the converter's draws moved P3
-   by 25.7 degrees and those of the pulse gate by 15.6, so no single stage
-   sets the error, but the converter weighs most. A feedback resistor of
-   10 kohm in place of 15 kohm changed seeds 5 and 9 by under 2 degrees.
-   The cause was not isolated. A candidate is that Y, the pair's own
-   drain, is now held at the first inverter's trip point, so the balance
-   of the converter's two currents depends on that level, and both the
-   converter's draws and the inverter's trip draw act as an offset current
-   that the slow Y1 turns into delay. A converter bench with ideal latch
-   inputs, run before the block deck and not kept, gave a delay sigma of
-   5.0 ps per slice against 7.3 ps for the third attempt over 24 seeds and
-   did not show this.
+   degrees over the same seeds, 8.4), and the channel's mismatch bench was
+   run only once the cells were chosen (8.7). A probe of seed 5 shows the
+   latch crossings within 1.6 degrees of quadrature, while the delay from
+   each latch crossing to the rise of its phase spans 259 to 288 degrees
+   over the four slices (251 to 268 degrees for the third attempt on the
+   same seed), and the mean of Y1 differed by up to 94 mV between the
+   slices. With the draws of one group of devices removed at a time, seed 5
+   moved P1 (21.7 degrees) by 14.8 degrees for the converter, 9.6 for the
+   pulse gate with its inverters, 8.9 for the phase driver, 6.5 for the
+   first inverter and 3.6 for the second. In seed 9 (30.5 degrees at P3)
+   the converter's draws moved P3 by 25.7 degrees and those of the pulse
+   gate by 15.6, so no single stage sets the error, but the converter
+   weighs most. A feedback resistor of 10 kohm in place of 15 kohm changed
+   seeds 5 and 9 by under 2 degrees. The cause was not isolated. A
+   candidate is that Y, the pair's own drain, is now held at the first
+   inverter's trip point, so the balance of the converter's two currents
+   depends on that level, and both the converter's draws and the inverter's
+   trip draw act as an offset current that the slow Y1 turns into delay. A
+   converter bench with ideal latch inputs, run before the block deck and
+   not kept, gave a delay sigma of 5.0 ps per slice against 7.3 ps for the
+   third attempt over 24 seeds and did not show this.
 
    Three other forms were tried in that converter bench and in the block
    deck and dropped. A pair with two PMOS mirrors and an NMOS mirror,
@@ -711,6 +701,22 @@ the same in all three. Each attempt is listed with its run and best figure.
    under mismatch is worse, and the mismatch rows stay open. The next step
    is the same removal of draws by group over several seeds, to find the
    stages that set the sigma before a fifth form is built.
+
+8.7 State
+   The fourth attempt is built, because it divides in every band run and
+   in more mismatch seeds of the channel than the third. On the channel's
+   mismatch bench at ss_cold (``signoff sim ... mismatch --samples 40``
+   on the merged cells) 33 of the 40 seeds divide, against 30 for the
+   third attempt, with 5.1 to 47.1 degrees over the 33 (median 15.2),
+   against 2.7 to 39.7 (median 16.0). The quadrature error and the
+   mismatch division rows stay on signoff/pending with the figures of the
+   sign-off run. Resizing the divider and the slices to the limit would
+   take about 188 mW, and the divider's share alone about 9.4 mW, against
+   8.81 mW for both (8.5), so the quadrature error is out of reach for
+   this divider and these slices by resizing. The latches' own crossings
+   stay within 2.9 degrees over the 40 seeds, so a conversion that reads
+   only the latches' differential crossings, within the power that the
+   20 mW limit leaves, is the remaining step.
 
 9. Model and yield
 ------------------
