@@ -42,7 +42,12 @@ def test_cell_folder_writes_only_the_held_cell(tmp_path):
     held = tmp_path / "cells" / "pulse_buffer.spice"
     assert not held.is_symlink()
     text = held.read_text()
-    assert text.count("mm_ok=0") == text.count("sg13_lv_")
+    devices = [line for line in text.splitlines()
+               if line[:1] == "X" and any(kind in line.split(";")[0].split()
+                                           for kind in ("sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"))]
+    assert len(devices) > 30
+    assert all("mm_ok=0" in line for line in devices)
+    assert text.count("mm_ok=0") == len(devices)
     assert (tmp_path / "cells" / "divider.spice").is_symlink()
 
 
