@@ -153,121 +153,121 @@ column, except the two model rows.
      - extracted core, other cells schematic
    * - duty_low
      - tt, 4.8 GHz, code 2, at VDD/2
-     - 25.59
-     - 25.59
-     - 25.59
+     - 25.81
+     - 25.81
+     - 25.81
      - %
      - at least 23 %
      - extracted core, other cells schematic
    * - duty_high
      - tt, 4.8 GHz, code 2, at VDD/2
-     - 26.63
-     - 26.63
-     - 26.63
+     - 26.89
+     - 26.89
+     - 26.89
      - %
      - at most 27 %
      - extracted core, other cells schematic
    * - power
      - tt, 4.8 GHz, code 2, bias reference included
-     - 19.23
-     - 19.23
-     - 19.23
+     - 19.36
+     - 19.36
+     - 19.36
      - mW
      - at most 20 mW
      - extracted core, other cells schematic
    * - division
      - four corners, both band edges of every code, from a supply ramp
      - ..
-     - 31 of 32 runs
+     - 32 of 32 runs
      - ..
      - ..
      - at least 1
      - extracted core, other cells schematic
    * - divider_input
      - four corners, both band edges of every code
-     - 0.9841
-     - 1.508
-     - 1.986
+     - 1.004
+     - 1.511
+     - 1.991
      - V
      - at least 0.8 V
      - extracted core, other cells schematic
    * - third_harmonic
      - four corners, both band edges of every code
-     - -63.77
-     - -47.39
-     - -41.79
+     - -66
+     - -47.33
+     - -41.42
      - dBc
      - at most -35 dBc
      - extracted core, other cells schematic
    * - ringing
      - ff_cold, every code, 10 ns to 12 ns after a 100 mV kick
-     - 5.842
-     - 6.794
-     - 8.195
+     - 6.563
+     - 7.7
+     - 9.396
      - mV
      - at most 20 mV
      - extracted core, other cells schematic
    * - stability
      - four corners, every code, 10 ns to 12 ns after a 100 mV kick
-     - 1.804
-     - 6.396
-     - 16.12
+     - 2.69
+     - 7.283
+     - 19.14
      - mV
      - at most 20 mV
      - extracted core, other cells schematic
    * - mismatch_division
      - ss_cold, 40 seeds, 4.8 GHz, code 2
      - ..
-     - 30 of 40 runs
+     - 33 of 40 runs
      - ..
      - ..
      - at least 1
      - extracted core, other cells schematic
    * - quadrature_error
      - ss_cold, 40 seeds, 4.8 GHz, code 2
-     - 2.669
-     - 19.78
+     - 5.145
+     - 17.48
      - 180
      - deg
      - at most 4 deg
      - extracted core, other cells schematic
    * - model_amplitude
      - four corners, 4.8 GHz, code 2
-     - 0.2515
-     - 1.97
-     - 6.211
+     - 0.3657
+     - 1.827
+     - 6.02
      - %
      - at most 10 %
      - model against the extracted core
    * - jitter
      - four corners, 10 kHz to 10 MHz, an estimate from .noise
-     - 8.588
-     - 11.38
-     - 18.5
+     - 9.194
+     - 11.47
+     - 18.34
      - fs
      - at most 50 fs
      - model, .noise estimate
    * - supply_ripple
      - tt, 50 mVpp at 50 MHz on VDD
-     - 10.48
-     - 10.48
-     - 10.48
+     - 10.75
+     - 10.75
+     - 10.75
      - ps
      - at most 3 ps
      - extracted core, other cells schematic
    * - drive_input
      - four corners, both band edges of codes 0 and 3
-     - 0.9743
-     - 1.494
-     - 1.982
+     - 0.9967
+     - 1.491
+     - 1.986
      - V
      - at least 0.8 V
      - extracted core, divider schematic
    * - tank_ringing
      - four corners, every code, 10 ns to 12 ns after a 100 mV kick
-     - 4.126
-     - 7.644
-     - 14.97
+     - 4.127
+     - 7.647
+     - 14.96
      - mV
      - at most 20 mV
      - extracted core, divider schematic
@@ -444,7 +444,7 @@ simulated, and the row's status.
      - ff_cold, ss_cold, ss_hot, tt
      - 32
      - extracted core, other cells schematic
-     - missed, listed in signoff/pending
+     - met
    * - divider_input
      - signoff/channel.toml
      - ff_cold, ss_cold, ss_hot, tt

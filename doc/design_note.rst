@@ -115,9 +115,13 @@ run.
      - Record
    * - slices moved from self-biased inverters, through split-bias
        AC-coupled stages, to a differential mirror-loaded converter
+       followed by an inverter held at its own trip point by a feedback
+       resistor
      - at 1.08 V the self-biased inverters gained about 1.3 at 2.4 GHz and
        never switched; the split-bias stages did not settle within the
-       band bench's window after the supply ramp
+       band bench's window after the supply ramp; behind the converter
+       alone, an inverter's trip point set the phase duty cycle and left
+       runt pulses at ss_cold, 5.2 GHz
      - doc/failures.rst 4 and 8
    * - boost pair with source resistors into one tail
      - 1.75 V Vds on the off device at ff_cold with split tails
@@ -139,15 +143,16 @@ run.
 4. Open items
 -------------
 
-Division at ss_cold, code 0, edge 0 and the two mismatch rows are the open
-items of the design, with their figures in signoff/pending and their
-attempts in doc/failures.rst 4 and 8. The quadrature error at ss_cold is
-the main figure of the specification and is missed. The CMOS stages after
-the converters set most of it, and the divider's own mismatch adds to it.
-An untrimmed 4 degree limit at 1.08 V needs a conversion whose phase does
-not depend on an inverter's trip point, built from devices large enough to
-match, at a power that the 20 mW limit leaves little room for (the channel
-takes 19.2 mW at typical).
+The two mismatch rows are the open items of the design, with their
+figures in signoff/pending and their attempts in doc/failures.rst 8. The
+quadrature error at ss_cold is the main figure of the specification and is
+missed. The latches' own crossings stay within 2.9 degrees over the 40
+seeds, and the slices multiply the latch draws into most of the error.
+Resizing the divider and the slices would take at least 188 mW against the
+8.8 mW that the 20 mW limit leaves them (doc/failures.rst 8.5), so an
+untrimmed 4 degree limit at 1.08 V needs a conversion that reads only the
+latches' differential crossings, at a power the channel (19.4 mW at
+typical) leaves little room for.
 
 5. Rows run
 -----------
@@ -197,7 +202,7 @@ simulated, and the row's status.
      - ff_cold, ss_cold, ss_hot, tt
      - 32
      - extracted core, other cells schematic
-     - missed, listed in signoff/pending
+     - met
    * - divider_input
      - signoff/channel.toml
      - ff_cold, ss_cold, ss_hot, tt

@@ -4,6 +4,7 @@
 """Plot the four outputs and the divider input of one channel run, or the bias nodes of a settling run."""
 
 import argparse
+import math
 import pathlib
 import sys
 
@@ -87,12 +88,15 @@ def plot_seeds(values, target):
     failed = [divides.get(where, 0) < 1 for where, _, _ in errors]
     order = sorted(range(len(seeds)), key=lambda index: seeds[index])
     figure, axis = plt.subplots(figsize=(7, 3))
-    shown = [min(degrees[index], 40) for index in order]
+    # a seed that does not divide prints 180 degrees, so its gray bar is drawn full height
+    dividing = [degrees[index] for index in order if not failed[index]]
+    top = 10 * math.ceil(1.05 * max(dividing + [4]) / 10)
+    shown = [top if failed[index] else degrees[index] for index in order]
     colors = ["lightgray" if failed[index] else "tab:blue" for index in order]
     axis.bar(range(len(order)), shown, color=colors)
     axis.set_xticks(range(len(order)), [str(seeds[index]) for index in order], fontsize=6)
     axis.axhline(4, color="red", linewidth=0.8)
-    axis.set_ylim(0, 40)
+    axis.set_ylim(0, top)
     axis.set_xlabel("seed (gray: does not divide, printed as 180 deg)")
     axis.set_ylabel("quadrature error (deg)")
     axis.set_title(f"{len(order)} seeds at ss_cold, {sum(failed)} do not divide", fontsize=10)

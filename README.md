@@ -23,30 +23,30 @@ The table below is the last `signoff run signoff/channel.toml`, on the extracted
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 1 when P0, P1, P2, P3 rise in that order in each of 20 output cycles | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| lowest duty cycle of the four outputs, at half supply, over 20 output cycles | at least 23 | 25.589 | % | tt | 25.589 | 25.589 | met on the schematic |
-| highest duty cycle of the four outputs, at half supply, over 20 output cycles | at most 27 | 26.631 | % | tt | 26.631 | 26.631 | met on the schematic |
-| mean supply power over 20 output cycles, bias reference included | at most 20 | 19.233 | mW | tt | 19.233 | 19.233 | met on the schematic |
-| 1 when every output runs at fin/2, in order, one pulse a cycle, over 20 output cycles after power-up | at least 1 | 0 |  | ss_cold code=0 edge=0 | 0 | 1 | missed on the schematic |
-| differential peak-to-peak swing at the divider clock input | at least 0.8 | 0.98413 | V | ss_hot code=3 edge=0 | 0.98413 | 1.9865 | met on the schematic |
-| third harmonic of the differential divider input against its fundamental | at most -35 | -41.793 | dBc | ss_cold code=0 edge=1 | -63.772 | -41.793 | met on the schematic |
-| differential peak-to-peak on the tank from 10 ns to 12 ns after the kick | at most 20 | 8.195 | mV | ff_cold code=0 | 5.8419 | 8.195 | met on the schematic |
-| the boosted tank decays at every corner and bank code | at most 20 | 16.119 | mV | ss_cold code=0 | 1.8043 | 16.119 | met on the schematic |
+| lowest duty cycle of the four outputs, at half supply, over 20 output cycles | at least 23 | 25.812 | % | tt | 25.812 | 25.812 | met on the schematic |
+| highest duty cycle of the four outputs, at half supply, over 20 output cycles | at most 27 | 26.887 | % | tt | 26.887 | 26.887 | met on the schematic |
+| mean supply power over 20 output cycles, bias reference included | at most 20 | 19.361 | mW | tt | 19.361 | 19.361 | met on the schematic |
+| 1 when every output runs at fin/2, in order, one pulse a cycle, over 20 output cycles after power-up | at least 1 | 1 |  | tt code=0 edge=0 | 1 | 1 | met on the schematic |
+| differential peak-to-peak swing at the divider clock input | at least 0.8 | 1.0038 | V | ss_hot code=3 edge=0 | 1.0038 | 1.9909 | met on the schematic |
+| third harmonic of the differential divider input against its fundamental | at most -35 | -41.417 | dBc | ss_cold code=0 edge=1 | -65.998 | -41.417 | met on the schematic |
+| differential peak-to-peak on the tank from 10 ns to 12 ns after the kick | at most 20 | 9.3957 | mV | ff_cold code=0 | 6.5625 | 9.3957 | met on the schematic |
+| the boosted tank decays at every corner and bank code | at most 20 | 19.142 | mV | ss_cold code=0 | 2.6898 | 19.142 | met on the schematic |
 | mismatch_division | at least 1 | 0 |  | ss_cold sample 2 | 0 | 1 | missed on the schematic |
-| largest departure of an output's rising edge from its ideal 90-degree place | at most 4 | 180 | deg | ss_cold sample 2 | 2.6686 | 180 | missed on the schematic |
-| model divider-input amplitude against the transistors', 4.8 GHz | at most 10 | 6.211 | % | ff_cold | 0.2515 | 6.211 | met on the schematic |
-| additive jitter, 10 kHz to 10 MHz, an estimate from .noise | at most 50 | 18.5 | fs | ss_hot | 8.588 | 18.5 | met on the schematic (stretch) |
-| output edge displacement under 50 mVpp, 50 MHz supply ripple | at most 3 | 10.48 | ps | tt | 10.48 | 10.48 | missed on the schematic (stretch) |
+| largest departure of an output's rising edge from its ideal 90-degree place | at most 4 | 180 | deg | ss_cold sample 2 | 5.1448 | 180 | missed on the schematic |
+| model divider-input amplitude against the transistors', 4.8 GHz | at most 10 | 6.02 | % | ff_cold | 0.3657 | 6.02 | met on the schematic |
+| additive jitter, 10 kHz to 10 MHz, an estimate from .noise | at most 50 | 18.34 | fs | ss_hot | 9.194 | 18.34 | met on the schematic (stretch) |
+| output edge displacement under 50 mVpp, 50 MHz supply ripple | at most 3 | 10.749 | ps | tt | 10.749 | 10.749 | missed on the schematic (stretch) |
 
 The table below is the last `signoff run signoff/core.toml`, on the extracted gm_driver and tank_core, as copied to spec/core_table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| differential peak-to-peak at the divider clock input, fin = 5.2 - 0.15*(code+edge) GHz, drawn gm driver and tank core | at least 0.8 | 0.97427 | V | ss_hot code=3 edge=0 | 0.97427 | 1.9822 | met |
-| differential peak-to-peak on the tank 10 ns to 12 ns after a 100 mV differential kick, no input, drawn tank core | at most 20 | 14.967 | mV | ss_cold code=0 | 4.1256 | 14.967 | met |
+| differential peak-to-peak at the divider clock input, fin = 5.2 - 0.15*(code+edge) GHz, drawn gm driver and tank core | at least 0.8 | 0.99667 | V | ss_hot code=3 edge=0 | 0.99667 | 1.9857 | met |
+| differential peak-to-peak on the tank 10 ns to 12 ns after a 100 mV differential kick, no input, drawn tank core | at most 20 | 14.963 | mV | ss_cold code=0 | 4.1266 | 14.963 | met |
 
 <!-- end of results -->
 
-The tables come from a clean-clone run of .ci/run, which took 48 minutes on 8 cores. The drawn core passes DRC, LVS and extraction, both of its rows are met at every corner and its three planted faults are caught. On the channel, the typical rows (phase order, duty cycle, power), the divider input, the third harmonic, ringing, stability and the model's agreement are met at every corner on the extracted core, every run settles within 0.6% and every device stays below 1.5 V (make runs, 1.494 V worst). Division holds in 31 of the 32 band runs and fails at ss_cold, code 0, edge 0, and the quadrature error under mismatch at ss_cold misses after three attempts at the slice conversion (2.7 to 39.8 degrees over the 30 of 40 seeds that divide). signoff/pending lists every open row with its figure and reason.
+The tables come from a clean-clone run of .ci/run, which took 23 minutes on 8 cores. The drawn core passes DRC, LVS and extraction, both of its rows are met at every corner and its three planted faults are caught. On the channel, the typical rows (phase order, duty cycle, power), division, the divider input, the third harmonic, ringing, stability and the model's agreement are met at every corner on the extracted core, every run settles within 0.62% and every device stays below 1.5 V (make runs, 1.497 V worst). The quadrature error under mismatch at ss_cold misses after four attempts at the slice conversion (5.1 to 47.1 degrees over the 33 of 40 seeds that divide), and 7 of the 40 seeds do not divide in the channel. Resizing the divider and the slices cannot meet the error within the power limit (doc/failures.rst 8.5). signoff/pending lists every open row with its figure and reason.
 
 The datasheet is doc/datasheet.rst and the design note, which says what changed from the published 55 nm design and why, is doc/design_note.rst. The design failures are in doc/failures.rst and the review findings, with the runs that cover them, in doc/design_review.rst.
 
