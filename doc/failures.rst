@@ -276,6 +276,22 @@ in the cells.
    moved the failure with it. The drawn-core benches now drive the bits
    through 1 kohm, and the runs complete.
 
+5.6 Band figures read low by gear steps of 4 ps
+   The band and delivery benches ran gear integration with 4 ps steps at a
+   reltol of 1e-3, checked only at tt (0.8% on the divider input). At
+   ss_cold, code 0, edge 0 the same setting read the divider input 1.4% and
+   HD3 2.2 dB below gear at 2 ps and 1e-4, because gear damps a ringing
+   signal numerically at large steps. The trapezoidal rule at 4 ps and
+   1e-3 reads them within 0.1% and 0.3 dB in about half the time of the
+   2 ps run, and every transient bench now uses it (doc/design_review.rst
+   R11).
+
+5.7 Seed plot clipped at 40 degrees
+   ``make mismatch-plot`` drew every bar up to a fixed 40 degrees, so the
+   seeds at 42.5 to 47.1 degrees of the clean-clone run looked like
+   40 degrees. The axis now ends above the largest error of a dividing
+   seed, and a seed that does not divide is drawn gray at full height.
+
 6. Far end and bias, second cut
 -------------------------------
 
