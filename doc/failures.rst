@@ -677,7 +677,7 @@ the same in all three. Each attempt is listed with its run and best figure.
 
    The quadrature error is worse than the third attempt's (6.0 to 8.6
    degrees over the same seeds, 8.4), and the channel's mismatch bench was
-   run only once the cells were chosen (8.7). A probe of seed 5 shows the
+   run only once the cells were chosen (8.10). A probe of seed 5 shows the
    latch crossings within 1.6 degrees of quadrature, while the delay from
    each latch crossing to the rise of its phase spans 259 to 288 degrees
    over the four slices (251 to 268 degrees for the third attempt on the
@@ -714,11 +714,96 @@ the same in all three. Each attempt is listed with its run and best figure.
 
    The fourth attempt is now the slice in cells/pulse_buffer.spice, since
    it is the first to divide in all 32 band runs. Its quadrature error
-   under mismatch is worse, and the mismatch rows stay open. The next step
-   is the same removal of draws by group over several seeds, to find the
-   stages that set the sigma before a fifth form is built.
+   under mismatch is worse, and the mismatch rows stay open. A fifth form,
+   which reads the latch crossing without a balance of currents, followed
+   (8.7).
 
-8.7 State
+8.7 Fifth attempt, resistor-loaded predriver and AC-coupled first stage
+   The fifth form reads the latch crossing with a pair whose levels are set
+   by resistors and not by a balance of currents, and removes the trip
+   point of the first inverter from the timing by AC coupling. Each slice
+   took its latch pair into an NMOS pair of 8 um by 0.2 um (four fingers)
+   on a 350 uA mirror tail with 3 kohm rppd loads. The output on the IN
+   side was coupled through a 150 fF cap_cmim into an inverter (2 x 1.5 um
+   NMOS, 2 x 3.5 um PMOS, L of 0.13 um) held at its own trip point by
+   20 kohm of rppd from its output, followed by a second inverter of the
+   same P/N, the phase driver and the unchanged pulse gate. The runs were
+   ``review/divider_floor.sp`` at ss_cold with this slice in place of
+   cells/pulse_buffer.spice. The slice was not kept, so only its netlist
+   lines above describe it.
+
+   Three cuts failed before the last one divided. With a single inverter
+   after the coupled stage, the phases swung only 0.18 to 0.89 V at
+   ss_cold and no seed divided. A pair of 5 um with 2 kohm loads left the
+   coupled node at 0.32 to 0.79 V, since the pair did not steer its whole
+   tail from a 0.43 V latch swing, and the first inverter, biased at its
+   trip point with both devices near threshold at 1.08 V and -20 C, gained
+   only about 1.4 at 2.4 GHz. A second inverter at the P/N of 1.7 of the
+   fourth attempt held the phases high for 64% to 82% of the cycle,
+   because its trip point sat below the centre of the first inverter's
+   unrailed output. With the same P/N in every stage the phases were high
+   for 42% to 58%.
+
+   The last cut divides in seeds 1 to 8, with latch sigmas of 0.77 to 1.06
+   degrees but output sigmas against P0 of 7.3 degrees (P1), 14.5 (P2) and
+   13.8 (P3), a worst of 25.6 degrees (seed 6) and one seed within
+   4 degrees. The slices draw 6.84 mW at tt without mismatch, 0.95 mW more
+   than the fourth attempt, which would take the channel over 20 mW. In
+   seed 6 the predriver, the coupled node and the first inverter's output
+   of the four slices overlay within a few millivolts, and the delay from
+   the latch crossing to the first inverter's output spans 120.1 to
+   122.6 ps over the four slices, while the second inverter and the phase
+   driver take 166.0 to 186.2 ps. Every node from the predriver to the
+   phase is a sine rather than a switched level, and the phase of slice 0
+   reached only 0.93 V. With the slices' devices at nominal, the same seed
+   gives 1.0, -2.9 and -0.4 degrees. In seed 1 the low level of a phase
+   also rose from 0.05 to 0.12 V between 5 and 25 ns, so the window of
+   8 ns would not have been settled either. The front end thus reads the
+   latch crossing as intended, and the error comes from the CMOS stages
+   after it (8.8).
+
+8.8 Speed of the CMOS stages at the slow corners
+   ``review/inverter_fo4.sp`` times a fanout-of-four stage of the phase
+   driver's inverter (1.5 um NMOS, 3.5 um PMOS, L of 0.13 um). The delay is
+   77 to 81 ps at tt, 119 to 123 ps at ss_cold, 121 to 125 ps at ss_hot and
+   53 to 56 ps at ff_cold, so the 208 ps half period at 2.4 GHz is 1.69 FO4
+   at ss_cold, 1.67 at ss_hot, 2.56 at tt and 3.70 at ff_cold, and the
+   104 ps pulse is shorter than one FO4 at the slow corners. A CMOS stage
+   that drives a load of its own size cannot reach the rails within a half
+   period there. Its output is a filtered copy of its input, and its delay
+   at the crossing depends on its drive current and on its trip point
+   against a waveform of finite slope, both of which move with every draw.
+   In the third, fourth and fifth attempts the delay from the latch
+   crossing to the rise of a phase is 240 to 335 ps at ss_cold, two to
+   three FO4, and the four attempts that divide there spread the phases by
+   4.2 to 14.5 degrees of sigma. The slices' share shrinks only with device
+   area, which brings the power bound of 8.5 (at least 188 mW, against
+   8.81 mW left under the 20 mW limit), and wider stages in a chain of the
+   same fanout are no faster. Fewer stages do not make the swing, since the
+   latch output is 0.42 V a side at ss_cold and a stage biased at its trip
+   point gains about 1.4 at 2.4 GHz there (8.7). The quadrature error at
+   ss_cold is therefore taken as out of reach at 1.08 V within the power
+   limit for slices built of CMOS stages, as the five forms tried show.
+
+8.9 Division under mismatch at ss_cold
+   The channel's mismatch bench at ss_cold was run again over the 40 seeds
+   (``signoff sim signoff/channel.toml mismatch --corner ss_cold``) on the
+   fourth attempt, and the same 7 seeds as in the clean-clone run do not
+   divide (2, 12, 16, 25, 30, 38 and 40). In each of them one output never
+   reaches half the supply, its peak being 0.01 to 0.49 V, while the other
+   three pulse to 0.83 V or more. Since an output's pulse starts as the next
+   phase rises and ends as the phase after it rises, its width is a quarter
+   period plus the difference of two phase errors. In the 33 seeds that
+   divide, the shortest pulse is 3.7% of the period and peaks at 0.57 V
+   (seed 22, where P1 rises 47.1 degrees early), and pulses of 9.6% to 14.1%
+   come with errors of 23 to 38 degrees (seeds 1, 33 and 34). At ss_cold the
+   output stage needs about one FO4 (8.8) to swing, so a pulse shortened by
+   about 50 degrees of phase error or more becomes a runt. The misses are therefore
+   the tail of the quadrature error itself, and the division row cannot be
+   met at ss_cold while the phases spread by 10 degrees of sigma. It stays
+   open with the quadrature error.
+
+8.10 State
    The fourth attempt is built, because it divides in every band run and
    in more mismatch seeds of the channel than the third. On the channel's
    mismatch bench at ss_cold (``signoff sim ... mismatch --samples 40``
@@ -729,10 +814,13 @@ the same in all three. Each attempt is listed with its run and best figure.
    sign-off run. Resizing the divider and the slices to the limit would
    take about 188 mW, and the divider's share alone about 9.4 mW, against
    8.81 mW for both (8.5), so the quadrature error is out of reach for
-   this divider and these slices by resizing. The latches' own crossings
-   stay within 2.9 degrees over the 40 seeds, so a conversion that reads
-   only the latches' differential crossings, within the power that the
-   20 mW limit leaves, is the remaining step.
+   this divider and these slices by resizing. The fifth attempt (8.7) read
+   the latch crossings alone through its front end and still spread the
+   phases by 7 to 15 degrees of sigma in the CMOS stages after it, and at
+   the slow corners those stages run at 1.7 FO4 a half period (8.8), so
+   the row is kept open as out of reach with the fourth attempt's figures.
+   The seeds that do not divide are the tail of the same error (8.9), and
+   the division row is kept open with it.
 
 9. Model and yield
 ------------------

@@ -93,6 +93,7 @@ REVIEW = [
     ("R7", "review/divider_clock.sp", ["ss_cold", "ff_cold"]),
     ("R10", "review/divider_buffers.sp", ["tt"]),
     ("R15", "review/slice_load.sp", ["tt", "ss_cold", "ss_hot", "ff_cold"]),
+    ("R14", "review/inverter_fo4.sp", ["tt", "ss_cold", "ss_hot", "ff_cold"]),
 ]
 
 
