@@ -149,10 +149,16 @@ quadrature error at ss_cold is the main figure of the specification and is
 missed. The latches' own crossings stay within 2.9 degrees over the 40
 seeds, and the slices multiply the latch draws into most of the error.
 Resizing the divider and the slices would take at least 188 mW against the
-8.8 mW that the 20 mW limit leaves them (doc/failures.rst 8.5), so an
-untrimmed 4 degree limit at 1.08 V needs a conversion that reads only the
-latches' differential crossings, at a power the channel (19.4 mW at
-typical) leaves little room for.
+8.8 mW that the 20 mW limit leaves them (doc/failures.rst 8.5). A fifth
+slice that reads only the latch crossings, through a resistor-loaded
+predriver and an AC-coupled first stage, still spread the phases by 7 to
+15 degrees of sigma in the CMOS stages after it (8.7). At ss_cold a
+fanout-of-four inverter takes about 120 ps, so the 208 ps half period at
+2.4 GHz is 1.7 FO4, and the slices' CMOS stages run near their speed
+limit with delays that move with every draw (8.8).
+An untrimmed 4 degree limit at 1.08 V on this kit is therefore held as out
+of reach for CMOS slices, and the seeds that do not divide are runt pulses
+from the same phase errors (8.9).
 
 5. Rows run
 -----------
