@@ -746,21 +746,22 @@ the same in all three. Each attempt is listed with its run and best figure.
 
    The last cut divides in seeds 1 to 8, with latch sigmas of 0.77 to 1.06
    degrees but output sigmas against P0 of 7.3 degrees (P1), 14.5 (P2) and
-   13.8 (P3), a worst of 25.6 degrees (seed 6) and one seed within
-   4 degrees. The slices draw 6.84 mW at tt without mismatch, 0.95 mW more
+   13.8 (P3), a worst of 25.6 degrees (seed 6) and one seed within 4
+   degrees. The slices draw 6.84 mW at tt without mismatch, 0.95 mW more
    than the fourth attempt, which would take the channel over 20 mW. In
    seed 6 the predriver, the coupled node and the first inverter's output
    of the four slices overlay within a few millivolts, and the delay from
-   the latch crossing to the first inverter's output spans 120.1 to
-   122.6 ps over the four slices, while the second inverter and the phase
-   driver take 166.0 to 186.2 ps. Every node from the predriver to the
-   phase is a sine rather than a switched level, and the phase of slice 0
-   reached only 0.93 V. With the slices' devices at nominal, the same seed
-   gives 1.0, -2.9 and -0.4 degrees. In seed 1 the low level of a phase
-   also rose from 0.05 to 0.12 V between 5 and 25 ns, so the window of
-   8 ns would not have been settled either. The front end thus reads the
-   latch crossing as intended, and the error comes from the CMOS stages
-   after it (8.8).
+   the latch crossing to the first inverter's output spans 120.1 to 122.6
+   ps over the four slices, while the second inverter and the phase driver
+   take 166.0 to 186.2 ps. Every node from the predriver to the phase is a
+   sine rather than a switched level, and the phase of slice 0 reached
+   only 0.93 V. With the slices' devices at nominal, the same seed gives
+   1.0, -2.9 and -0.4 degrees. In seed 1 of the cut with the 5 um pair,
+   the low level of a phase rose from 0.05 to 0.12 V between 5 and 25 ns,
+   while the phases of the last cut hold their duty cycle within 0.01 of
+   the cycle from 5 to 25 ns in the same seed. The front end thus reads
+   the latch crossing as intended, and the error comes from the CMOS
+   stages after it (8.8).
 
 8.8 Speed of the CMOS stages at the slow corners
    ``review/inverter_fo4.sp`` times a fanout-of-four stage of the phase
