@@ -238,6 +238,68 @@ in the cells.
    split the phases into 57% and 28% pairs and the channel did not divide.
    It was dropped.
 
+4.17 Sensitivity and keep-out margins conflict at the slow corners
+   The plan asks the divider to divide a 0.4 Vpp clock at 4.5, 4.9 and
+   5.3 GHz at every corner (``review/divider_sense.sp``) and, with its
+   clock at rest, to rest static or to free-run at 3.35 GHz or more, so
+   that its double stays 1.27 times above the highest code 0 tank center
+   (``review/divider_rest.sp``). The present divider meets both at tt and
+   ff_cold and neither at ss_cold and ss_hot. About 25 sizings of the
+   divider were run with the present slices, within 0.4 mW more power at
+   tt and with a clock load on the tank no heavier than today's. A
+   selection is listed below, the sense column giving division at the
+   three frequencies (1 for divides) at tt, ss_cold, ss_hot and ff_cold.
+   It is a set of trials and not a search of every combination.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 20 28 12
+
+      * - Change from the present divider
+        - Sense
+        - Free-running (GHz), tt, ss_cold, ss_hot, ff_cold
+        - Power at tt (mW)
+      * - none
+        - 111 000 000 111
+        - 3.45, 3.14, 3.26, 3.55
+        - 2.15
+      * - clock pair split 16 and 24 um
+        - 111 111 111 111
+        - 2.46, 2.60, 2.61, 2.53
+        -
+      * - data pair 10 um, clock pair at L of 0.13 um
+        - 111 111 111 111
+        - 3.21, 2.68, 2.72, 3.32
+        - 2.10
+      * - tail 46 units, loads 15% shorter
+        - 000 000 000 000
+        - 3.94, 3.60, 3.73, 4.06
+        -
+      * - clock pair 16 um at L of 0.13 um, tail 44 units, loads 10% shorter, coupling 11 um
+        - 011 111 000 011
+        - 3.73, 3.44, 3.56, 3.80
+        - 2.28
+      * - clock pair 16 um at L of 0.13 um, tail 42 units, loads 5% shorter, coupling 11 um
+        - 111 111 000 111
+        - 3.57, 3.29, 3.40, 3.66
+        - 2.19
+
+   Every sizing that free-runs at 3.35 GHz or more at ss_cold loses ss_hot
+   at all three frequencies, and every sizing that divides everywhere
+   free-runs at 2.2 to 2.7 GHz at the slow corners. None rested static,
+   down to data and regenerative widths of 1 to 3. At 1.08 V the clock
+   pair sits in triode at rest (0.05 V of Vds at ss_cold against 0.24 V of
+   saturation voltage, 0.33 V at ff_cold), so the clock steers the tail
+   weakly and the divider behaves as an injection-locked ring whose lock
+   range at ss_hot reaches down to only 0.72 to 0.8 of its doubled
+   free-running frequency, where 0.66 is needed. A VCLK 0.12 V lower, tried
+   in copies of the decks, divided at all three frequencies at ss_cold but
+   not at 4.5 GHz at ss_hot, and free-ran at 3.16 GHz. The two margins are
+   therefore not met together by sizing this divider at 1.08 V. Both stay
+   listed in signoff/pending, and the divider is unchanged, since the
+   specification's rows that it serves (division and the divider input at
+   every corner, ringing and stability) are met.
+
 5. Benches
 ----------
 
