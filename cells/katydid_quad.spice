@@ -37,9 +37,9 @@ CWIP IP VSS 5f       ; wire estimate, 40 um of Metal3 from divider to slice at 0
 CWIN IN VSS 5f
 CWQP QP VSS 5f
 CWQN QN VSS 5f
-CWH0 PH0 VSS 5f      ; wire estimate, 40 um of Metal3 between slices at 0.12 fF/um
-CWH1 PH1 VSS 5f
-CWH2 PH2 VSS 5f
-CWH3 PH3 VSS 10f     ; wire estimate, 80 um, the loop back from the last slice to the first
+CWH0 PH0 VSS 6f      ; wire estimate, 50 um of Metal3, slices in a 2 x 2 ring so every phase net is the same
+CWH1 PH1 VSS 6f
+CWH2 PH2 VSS 6f
+CWH3 PH3 VSS 6f
 CWNB NB VSS 390f     ; wire estimate, 3 mm current line to the far-end diode at 0.13 fF/um
 .ends

@@ -87,8 +87,8 @@ XP8  M    AB   VDD VDD sg13_lv_pmos w=0.5u l=0.13u       ; small, M has a quarte
 * Output inverter into the serializer load
 * ------------------------------------------------------------------------------
 
-XN6a OUT  Z    VSS VSS sg13_lv_nmos w=6.5u l=0.13u       ; strong fall offsets the AB inverter's delay, sets 25% at tt
-XN6b OUT  Z    VSS VSS sg13_lv_nmos w=6.5u l=0.13u
+XN6a OUT  Z    VSS VSS sg13_lv_nmos w=7u l=0.13u         ; strong fall offsets the AB inverter's delay, 25.8% at tt
+XN6b OUT  Z    VSS VSS sg13_lv_nmos w=7u l=0.13u         ; 7.5 um took the serializer PMOS past 1.5 V at ff_cold
 XP6a OUT  Z    VDD VDD sg13_lv_pmos w=5u l=0.13u         ; full swing at ss_hot in a 20% pulse
 XP6b OUT  Z    VDD VDD sg13_lv_pmos w=5u l=0.13u
 

@@ -64,6 +64,7 @@ A fresh machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Magic, K
 | `make review` | runs the block-level review decks at their corners and writes build/review/summary.txt |
 | `make curves` | sweeps the delivery bench over frequency for each bank code at tt, ss_hot and ff_cold into doc/divider_input_curves.png |
 | `make bias-plot`, `make pictures` | write doc/bias_settling_ss_cold.png and the layout pictures doc/layout_*.png |
+| `make power` | runs the typical bench's conditions with a supply for each block and prints the power of each (build/power) |
 | `make model` | runs the model bench (block runs, model and one channel run) at the four corners |
 | `make yield` | draws 2000 samples at 1.08 V from the model's mismatch sensitivities at ss_cold and ss_hot into build/yield/result.txt and doc/yield_quadrature.png |
 | `make floor` | runs review/divider_floor.sp for the 40 seeds at ss_cold, whole and with the slices or the divider held at nominal, and prints the latch and output quadrature error of each seed |
