@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CHANNEL := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim bias-plot curves mismatch-plot floor model yield test pytest signoff runs review table layout extract pictures clean
+.PHONY: sim bias-plot curves mismatch-plot floor rising-path model yield test pytest signoff runs review table layout extract pictures clean
 
 # ------------------------------------------------------------------------------
 # Channel at typical, figures and output plot
@@ -34,6 +34,10 @@ mismatch-plot:
 # and slices held at nominal in turn
 floor:
 	$(PYTHON) -m quad.floor --run --jobs 2 --variant full --variant slices_nominal --variant divider_nominal
+
+# Stage delays of the rising path and rail levels of the slice nodes, 40 seeds at ss_cold
+rising-path:
+	$(PYTHON) -m quad.rising_path --run --corner ss_cold --seeds 40 --jobs 2
 
 # Quadrature and division yield from mismatch sensitivities at ss_cold and ss_hot
 yield:

@@ -42,8 +42,8 @@ class FloorError(Exception):
 # Runs
 # ------------------------------------------------------------------------------
 
-def read_run(path):
-    """Figures of one run.log; a run that did not measure every edge fails."""
+def read_figures(path):
+    """Every name = number line of one run.log; a garbled or non-finite figure fails."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise FloorError(f"{path} is missing")
@@ -59,6 +59,13 @@ def read_run(path):
         if not math.isfinite(value):
             raise FloorError(f"{path}: {match.group(1)} is not finite")
         figures[match.group(1)] = value
+    return figures
+
+
+def read_run(path):
+    """Figures of one run.log; a run that did not measure every edge fails."""
+    path = pathlib.Path(path)
+    figures = read_figures(path)
     if figures.get("divides") == 0:
         return figures
     names = ["measured", "qerr_deg", "latch_qerr_deg"]
@@ -71,11 +78,11 @@ def read_run(path):
     return figures
 
 
-def collect(root, corner, seeds, suffix=""):
+def collect(root, corner, seeds, suffix="", reader=read_run):
     """Runs of the given seeds, by seed; every seed must have run."""
     runs = {}
     for seed in seeds:
-        runs[seed] = read_run(pathlib.Path(root) / f"{corner}_seed_{seed}{suffix}" / "run.log")
+        runs[seed] = reader(pathlib.Path(root) / f"{corner}_seed_{seed}{suffix}" / "run.log")
     return runs
 
 

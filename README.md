@@ -67,6 +67,7 @@ A fresh machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, Magic, K
 | `make model` | runs the model bench (block runs, model and one channel run) at the four corners |
 | `make yield` | draws 2000 samples at 1.08 V from the model's mismatch sensitivities at ss_cold and ss_hot into build/yield/result.txt and doc/yield_quadrature.png |
 | `make floor` | runs review/divider_floor.sp for the 40 seeds at ss_cold, whole and with the slices or the divider held at nominal, and prints the latch and output quadrature error of each seed |
+| `make rising-path` | runs review/rising_path.sp for the 40 seeds at ss_cold and prints the sigma of each slice stage delay and of each output's path against P0's, with the lowest high and highest low of every slice node |
 | `make mismatch-plot` | plots the quadrature error of the 40 seeds of the last sign-off run into doc/quadrature_error_seeds.png |
 | `make table` | copies the last sign-off runs' tables into spec/, this README and the datasheet and design note |
 
