@@ -17,7 +17,7 @@ import sys
 
 import numpy as np
 
-from quad.floor import FloorError, collect, read_figures
+from quad.floor import FloorError, read_figures
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "review" / "rising_path.sp"
@@ -54,12 +54,25 @@ def read_run(path):
         shown = ", ".join(missing[:4]) + (f" and {len(missing) - 4} more" if len(missing) > 4 else "")
         raise FloorError(f"{path}: no {shown}")
     if figures["divides"] != 1:
-        raise FloorError(f"{path}: the divider does not divide")
+        raise FloorError(f"{path}: an output or latch pair misses rising edges, no division")
     if figures["measured"] != 1:
         raise FloorError(f"{path}: a measure failed")
     if figures["vdd"] <= 0:
         raise FloorError(f"{path}: vdd = {figures['vdd']}")
     return figures
+
+
+def collect(root, corner, seeds):
+    """Runs of the given seeds, by seed; every seed that is missing or failed is named."""
+    runs, errors = {}, []
+    for seed in seeds:
+        try:
+            runs[seed] = read_run(pathlib.Path(root) / f"{corner}_seed_{seed}" / "run.log")
+        except FloorError as error:
+            errors.append(str(error))
+    if errors:
+        raise FloorError("\n".join(errors))
+    return runs
 
 
 def run_seeds(corner, seeds, jobs):
@@ -180,7 +193,7 @@ def main(argv=None):
     if args.run and not run_seeds(args.corner, seeds, args.jobs):
         return 1
     try:
-        runs = collect(args.root, args.corner, seeds, reader=read_run)
+        runs = collect(args.root, args.corner, seeds)
         delays = stage_delays(runs)
         print(f"rising path at {args.corner}, {len(runs)} seeds; Pk rises from the latch pair and phase "
               f"chain of slice k+1 through the gate of slice k")
@@ -188,7 +201,8 @@ def main(argv=None):
         print("rail levels over every seed and slice, as a share of VDD")
         print(rail_table(runs))
     except FloorError as error:
-        print(f"rising_path: {error}", file=sys.stderr)
+        for line in str(error).splitlines():
+            print(f"rising_path: {line}", file=sys.stderr)
         return 1
     return 0
 

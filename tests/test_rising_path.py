@@ -45,7 +45,7 @@ def make_runs(root, logs, corner="ss_cold"):
 
 
 def gather(root, count):
-    return rising_path.collect(root, "ss_cold", range(1, count + 1), reader=rising_path.read_run)
+    return rising_path.collect(root, "ss_cold", range(1, count + 1))
 
 
 # ------------------------------------------------------------------------------
@@ -160,10 +160,14 @@ def test_a_missing_seed_fails(tmp_path):
         gather(tmp_path, 3)
 
 
-def test_cli_fails_on_a_bad_seed(tmp_path, capsys):
-    make_runs(tmp_path, [log_text(), log_text(measured=0), log_text()])
-    assert rising_path.main(["--root", str(tmp_path), "--seeds", "3"]) == 1
-    assert "a measure failed" in capsys.readouterr().err
+def test_cli_names_every_bad_seed(tmp_path, capsys):
+    make_runs(tmp_path, [log_text(), log_text(measured=0), log_text(), log_text(divides=0)])
+    assert rising_path.main(["--root", str(tmp_path), "--seeds", "5"]) == 1
+    printed = capsys.readouterr()
+    assert "ss_cold_seed_2/run.log: a measure failed" in printed.err
+    assert "ss_cold_seed_4/run.log: an output or latch pair misses" in printed.err
+    assert "ss_cold_seed_5/run.log is missing" in printed.err
+    assert "total" not in printed.out
 
 
 def test_cli_prints_both_tables(tmp_path, capsys):
