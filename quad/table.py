@@ -146,6 +146,35 @@ def status_of(item, stretch, spec=None, values=()):
     return "missed, listed in signoff/pending" if "pending" in item else "missed"
 
 
+def with_netlists(body, specs, config):
+    """The sign-off's markdown table with a netlist column for each row.
+
+    The sign-off's status reads 'on the schematic' for every row of a
+    configuration of kind models, including rows whose benches simulate the
+    extracted gm_driver and tank_core, so that phrase is taken out of the
+    status and the netlist is stated in a column of its own.  A row that
+    matches no row of the limits file fails.
+    """
+    names = {spec.get("about", spec["name"]): spec["name"] for spec in specs}
+    names.update({spec["name"]: spec["name"] for spec in specs})
+    lines = body.splitlines()
+    if len(lines) < 2 or not lines[0].startswith("| Row |") or not lines[1].startswith("|---"):
+        raise TableError(f"the {config} table has no header row")
+    out = [lines[0] + " Netlist |", lines[1] + "---|"]
+    for line in lines[2:]:
+        cells = line.strip().strip("|").split("|")
+        cells = [cell.strip() for cell in cells]
+        if len(cells) != 8:
+            raise TableError(f"the {config} table has a row of {len(cells)} cells: {line}")
+        name = names.get(cells[0])
+        if name is None:
+            raise TableError(f"the {config} table has a row that no limit names: {cells[0]}")
+        cells[7] = cells[7].replace(" on the schematic", "")
+        cells.append(MODEL_ROWS.get(name, SOURCES[config]))
+        out.append("| " + " | ".join(cells) + " |")
+    return "\n".join(out)
+
+
 def limit_text(spec):
     unit = f" {spec['unit']}" if spec.get("unit") else ""
     if "min" in spec:
@@ -230,8 +259,10 @@ def main(build=BUILD, root=ROOT):
             (root / "spec").mkdir(exist_ok=True)
             (root / "spec" / f"{prefix}table.md").write_text(f"{note}\n\n{body}\n")
             (root / "spec" / f"{prefix}values.csv").write_text(values.read_text())
+            specs = read_limits(root / "signoff" / f"{config}.limits.toml")
             sections.append(f"The table below is the last `signoff run signoff/{config}.toml`, on {netlists}, "
-                            f"as copied to spec/{prefix}table.md.\n\n{body}\n")
+                            f"from spec/{prefix}table.md with the netlist of each row added.\n\n"
+                            f"{with_netlists(body, specs, config)}\n")
         replace_between(root / "README.md", README_MARKS, "\n".join(sections).strip())
 
         entries = gather(build, root)

@@ -105,3 +105,32 @@ def test_stretch_row_status_from_its_values(tmp_path, order):
     root = make_build(tmp_path, values, {})
     assert table.main(root / "build", root) == 0
     assert "stretch, missed" in (root / "doc" / "design_note.rst").read_text()
+
+
+SIGNOFF_TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| swing at the divider clock input | at least 0.8 | 1.0 | V | ss_hot code=3 edge=0 | 1.0 | 2.0 | met on the schematic |
+| division | at least 1 | 0 |  | ss_cold | 0 | 1 | missed on the schematic |"""
+
+SPECS = [{"name": "divider_input", "about": "swing at the divider clock input"},
+         {"name": "division"}]
+
+
+def test_netlist_column_replaces_the_schematic_wording():
+    lines = table.with_netlists(SIGNOFF_TABLE, SPECS, "channel").splitlines()
+    assert lines[0].endswith("| Status | Netlist |")
+    assert lines[1] == "|---|---|---|---|---|---|---|---|---|"
+    assert lines[2].endswith("| met | extracted core, other cells schematic |")
+    assert lines[3].endswith("| missed | extracted core, other cells schematic |")
+    core = table.with_netlists(SIGNOFF_TABLE, SPECS, "core").splitlines()
+    assert core[2].endswith("| met | extracted core, divider schematic |")
+
+
+@pytest.mark.parametrize("body, message", [
+    (SIGNOFF_TABLE.replace("| division |", "| unknown row |"), "no limit names"),
+    (SIGNOFF_TABLE.replace("| 0 |  | ss_cold |", "| 0 | ss_cold |"), "row of 7 cells"),
+    ("no table here", "no header"),
+])
+def test_table_it_cannot_read_fails(body, message):
+    with pytest.raises(table.TableError, match=message):
+        table.with_netlists(body, SPECS, "channel")
