@@ -885,6 +885,203 @@ the same in all three. Each attempt is listed with its run and best figure.
    The seeds that do not divide are the tail of the same error (8.9), and
    the division row is kept open with it.
 
+8.11 Phase path on railed stages, the common ground
+   The attempts 8.12 to 8.15 follow the phase-path rules of the
+   architecture (section 10). Each slice reads one latch pair with a
+   differential converter and times its rising edge through at most four
+   CMOS stages of three separate instances each, sized for a fanout of 1.2
+   or less from the serializer load back. That load is 46.6 fF, four
+   sg13g2_nand2_2 A inputs of 6.64 fF each (gate charge over a full swing
+   at tt) and 20 fF of wire, and an inverter of the kit presents 2.0 fF a
+   micron of gate at L of 0.13 um and a P/N of 2.2. The output driver then
+   needs 39 fF or more, the NAND2's NEXT input 23 fF (its NEXT device is
+   the upper one of the stack and its NEXT PMOS only a 0.6 um keeper, so
+   its effort for the falling Z is 0.66), and the phase net carries that
+   input, the AFTER inverter of another slice (15 fF or more, at a fanout
+   of 2 so that AB is up before NEXT rises at ss_cold) and 6 fF of wire.
+   A phase driver of 37 fF and a first stage of 31 fF follow, and with
+   the first stage's gate-drain charge and the converter's drains the
+   converter output (Y) carries 55 to 60 fF.
+
+   The converter is an NMOS pair of three instances a side on a mirror
+   tail of 25 uA units, with a PMOS mirror load of three 8 um instances a
+   side. In the centred forms an rppd from Y to a trip replica (VREF, a
+   half-size copy of the stage Y drives, with 216 fF of cap_cmim) holds
+   the middle of Y's swing on that stage's trip point, so the crossing of
+   Y follows the zero of the converter's net current and not its size.
+   Slices k and k+2 read one latch in opposite senses, so their currents
+   into VREF cancel. The runs are ``review/divider_floor.sp`` with the
+   candidate slice in place of cells/pulse_buffer.spice, the replica and
+   6 fF on each phase net, at ss_cold unless named, and with the divider
+   held at nominal (``--nominal divider``) where seeds are given, so that
+   the spread is the slices' own. The candidates were not kept, and the
+   lines here are all that describe them.
+
+   ``review/stage_swing.sp`` gives the swing a first stage needs. It drives
+   a stage of three 3 um NMOS and three 6.6 um PMOS instances, loaded by a
+   copy of itself, with a trapezoid centred on its trip point at 2.4 GHz.
+   The table lists, at ss_cold, the stage's lowest and highest output as
+   distances from the rails in percent of VDD (negative where the output
+   overshoots the rail).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Half swing
+        - 3 V/ns edges
+        - 4 V/ns edges
+        - 6 V/ns edges
+      * - 0.2 V
+        - 28.1, 16.1
+        - 22.1, 10.7
+        - 15.8, 5.9
+      * - 0.3 V
+        - 14.5, 8.4
+        - -0.3, -1.1
+        - -3.3, -4.3
+      * - 0.4 V
+        - 5.6, 2.9
+        - -2.2, -2.7
+        - -3.6, -4.8
+
+   The stage rails at ss_cold from 0.3 V at 4 V/ns or 0.4 V at 3 V/ns, and
+   not from 0.2 V at any slope tried. At ss_hot 0.3 V at 3 V/ns is enough
+   (2.0% and 3.0%).
+
+   ``review/converter_drive.sp`` gives what the converter can deliver. A
+   pair of today's gate area (three instances of 1.33 um by 0.2 um a side)
+   with a 2.1 kohm centring resistor loads each latch output with 21.7 to
+   23.0 fF at tt and 20.9 to 22.0 fF at ss_cold, with 10 and 14 tail
+   units. Its gate-drain charge follows the gain to Y, so the centred pair
+   already exceeds the 18.1 fF (ss_cold) and 19.6 fF (tt) that the
+   divider's free-running frequency allows. Held fully steered at ss_cold
+   it carries 214 uA with 10 units and 287 uA with 14 units, its tail at
+   0.22 V and 0.17 V. A pair of 1.7 um instances at L of 0.13 um carries
+   the same 290 uA, since the tail's headroom and not the pair's width sets
+   the current there.
+
+8.12 Sixth attempt, centred converter into the phase driver
+   Three CMOS stages, the converter driving the phase driver directly
+   (pair of three 2 um instances at L of 0.13 um a side, mirror at L of
+   0.13 um, then 0.25 um). With a centring resistor of 0.8 to 1.3 kohm and
+   16 to 20 tail units, Y swings 0.22 to 0.72 V at ss_cold and the phase
+   driver, at a P/N of 2, keeps the phase above 0.5 V, so nothing
+   divides. With the phase driver at a P/N of 1 (three 3 um NMOS
+   and PMOS), 1.9 kohm and 20 units, the phase swings 0.06 to 0.98 V and
+   the channel divides at ss_cold, ss_hot and tt without mismatch, but its
+   phase driver then runs at a fanout of 1.36. Over seeds 1 to 10 only 6
+   divide, with sigmas against P0 of 7.9, 12.7 and 8.2 degrees and a worst
+   of 24.5 degrees. Widened to a fanout of 1.2 (three instances of 3.8 um
+   each way, pair of 2.7 um instances, AFTER inverter of 1.5 um and
+   2.55 um instances), the phase reaches only 0.10 to 0.93 V, 8 of 10 seeds
+   divide and the sigmas are 20.7, 15.5 and 18.5 degrees (worst 44.0). In
+   seed 3 the four Y waveforms agree within 12 mV in mean and 0.02 V in
+   their extremes, while the phase's low level spreads from 0.07 to
+   0.19 V and the delay from Y to the phase from 73 to 97 ps. The phase
+   driver's slow and unrailed edge, not the converter, sets the spread.
+   The four slices draw 5.67 to 5.93 mW at tt in the deck.
+
+8.13 Seventh attempt, centred converter into a first stage
+   Four CMOS stages sized to the chain of 8.11 (pair of today's area,
+   first stage of three 1.8 um NMOS and 3.6 um PMOS instances, phase
+   driver of 2.15 um and 4.3 um, AFTER inverter of 0.85 um and 1.7 um,
+   NAND2 of three 4 um instances in each stack device, output driver of
+   2.2 um and 4.8 um). Y swings 0.20 V either side of VREF with 3 kohm and
+   10 units, 0.24 V with 2.3 kohm and 14 units and 0.28 V (a triangle)
+   with 5.5 kohm and 14 units. The first stage's output then spans 0.37 to
+   1.10 V at best, its low never within 10% of the rail, and the channel
+   does not divide at ss_cold in any of these, while it divides at tt
+   (5.17 mW in the slices) and at ss_hot with the first two. With a pair
+   of 2 um instances at L of 0.13 um, a first stage at a P/N of 1 and
+   3.7 kohm the channel divides at ss_cold without mismatch, but none of
+   seeds 1 to 10 divides: each first stage sits in its linear range, and
+   its draws move its output's levels by more than the phase driver's
+   margin (the four phases peak at 0.37 to 0.93 V in seed 1).
+
+8.14 Eighth attempt, slewing converter
+   The centring resistor is left out, so the mirror output slews the
+   first stage's input rail to rail at its full current, as in the third
+   and fourth attempts but into a chain of four stages of three instances
+   each (pair of three 2 um instances at L of 0.13 um, 14 units). Without mismatch it divides
+   at every corner, Y running 0.18 to 0.83 V as a triangle. With the
+   slices' draws only 1 of seeds 1 to 8 divides. Nothing holds the mean of
+   the mirror output, so the mismatch of the mirror and of the pair shifts
+   Y against the trip point until it clips, and the phases move by tens of
+   degrees. A three-stage form of the same converter divided in 3 of 8.
+
+8.15 Converter pair of twice the latch load
+   To see what the railed chain needs, the converter pair was doubled
+   (three 2.67 um by 0.2 um instances a side, 52.7 fF on each latch
+   output in ``review/converter_drive.sp``, 2.9 times the 18.1 fF allowed)
+   with 28 tail units (556 uA at ss_cold held steered), 2.1 kohm of
+   centring, the chain of 8.13 with an AFTER inverter of 1.2 um and
+   2.4 um instances and an AB pull-up of three 2.5 um instances. Y then swings 0.35 V either side of VREF, and the first
+   stage, the phase, AB, Z and the outputs all come within 10% of both
+   rails at ss_cold. All of seeds 1 to 12 divide (the divider at nominal,
+   its latch load left as it is), with sigmas against P0 of 8.5, 5.1 and
+   8.4 degrees and a worst of 21.6 degrees. Over the 48 slices of those
+   seeds the delay from the latch crossing to Y's crossing of VREF has a
+   sigma of 1.22 ps, the first stage and phase driver together 4.85 ps
+   (mean 157 ps), the NAND2 2.39 ps and the output driver 0.70 ps. The
+   first stage's input crosses its trip point at 3 to 4 V/ns, so the
+   stage works at a small overdrive for tens of picoseconds and its delay
+   follows each threshold draw. The slices draw 7.84 mW at tt in the deck,
+   against 6.23 mW for today's in the channel (``make power``), and the
+   divider at ss_hot no longer divides under the heavier latch load.
+
+8.16 Bound on the phase-path plan
+   The phase-path rules fix the converter's load from the serializer
+   side and its current from the latch side, and the two do not meet at
+   ss_cold. From 8.11, the first stage needs 0.3 V either side of its
+   trip at 4 V/ns, that is 0.6 V slewed in 150 ps into 55 to 60 fF, or
+   about 220 uA delivered into Y for the whole edge. A converter within
+   the latch load carries 214 to 287 uA only when fully steered, and the
+   latch's own edges (about 8 V/ns differential at the crossing) steer it
+   fully for part of the half period, so the measured Y swings of 0.20 to
+   0.28 V fall short of 0.3 V at 4 V/ns in every form tried (8.12 to
+   8.14). A first stage with a smaller input is not allowed, since every
+   stage from the serializer load back is held at a fanout of 1.2. A
+   converter with the current to rail the chain (8.15) needs about three
+   times the latch load, so the latches need about twice their current to
+   keep the free-running frequency of R15 and R16. That adds about
+   2.2 mW in the divider (4.4 mW for the two latches against 2.21 mW,
+   ``make power``) and 1.6 mW in the slices (8.15), which takes the
+   channel from 19.40 mW to about 23.2 mW at tt against the 20 mW limit.
+   The delivery cannot give that up, because the band's divider input at
+   ss_hot, code 3, edge 0 is 1.004 Vpp against the 1.0 Vpp that the plan
+   holds after any cut. Even then the first stage's delay spreads by
+   4.85 ps a slice (8.15) against the 0.4 ps a stage that the budget
+   takes from rail-driven stages, because its input crosses the trip point
+   at the converter's slope and not at a CMOS stage's. The quadrature error
+   under mismatch at ss_cold is therefore out of reach on the phase-path
+   plan within the power limit. This bound replaces the area-scaling
+   bound of 8.5 and 8.8 for the row.
+
+8.17 Phase nets of unequal length
+   In the top cell the phase net that loops back from the last slice to
+   the first (PH3) carried 10 fF of wire and the others 5 fF. Without any
+   mismatch the channel's mismatch bench at ss_cold then gave 3.47 degrees
+   of quadrature error (``python3 -m quad.review benches/mismatch.sp
+   --corner ss_cold --extracted``), against the 0.5 degree allowed for
+   systematic error. The slices are now placed in a 2 by 2 ring, in which
+   each phase runs to one neighbouring and one diagonal slice, and every
+   phase net carries the same 6 fF. The same run gives 0.09 degree. Equal
+   nets of 10 fF gave 0.10 degree as well, but 9 of the 40 seeds failed to
+   divide in the channel (``signoff sim signoff/channel.toml mismatch
+   --corner ss_cold``) against 8 with 6 fF and 7 before. The output
+   driver's NMOS went from 6.5 um to 7 um a finger at the same time, which
+   brings the duty cycle at tt from 26.33% to 25.84% and so to more than a
+   point inside each limit. At 7.5 um the serializer load's PMOS reached
+   1.5003 V at ff_cold in the ring bench, so 7 um (1.498 V) was kept.
+
+8.18 State
+   The fourth attempt's slices (8.6) stay built, with the phase nets of
+   8.17. The phase-path plan was tried in four forms (8.12 to 8.15), and the
+   quadrature error and mismatch division rows stay open with the bound of
+   8.16 and the figures of the last sign-off run. ``review/rising_path.sp``
+   (``make rising-path``) times every stage of the built slices over the
+   40 seeds and records how far each node stays from the rails.
+
 9. Model and yield
 ------------------
 

@@ -64,15 +64,21 @@ def read_run(path):
 
 def collect(root, corner, seeds):
     """Runs of the given seeds, by seed; every seed that is missing or failed is named."""
+    runs, errors = collect_known(root, corner, seeds)
+    if errors:
+        raise FloorError("\n".join(errors))
+    return runs
+
+
+def collect_known(root, corner, seeds):
+    """Runs of the seeds that read, and one error line for each seed that did not."""
     runs, errors = {}, []
     for seed in seeds:
         try:
             runs[seed] = read_run(pathlib.Path(root) / f"{corner}_seed_{seed}" / "run.log")
         except FloorError as error:
             errors.append(str(error))
-    if errors:
-        raise FloorError("\n".join(errors))
-    return runs
+    return runs, errors
 
 
 def run_seeds(corner, seeds, jobs):
@@ -190,21 +196,28 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     seeds = range(1, args.seeds + 1)
-    if args.run and not run_seeds(args.corner, seeds, args.jobs):
-        return 1
-    try:
-        runs = collect(args.root, args.corner, seeds)
-        delays = stage_delays(runs)
-        print(f"rising path at {args.corner}, {len(runs)} seeds; Pk rises from the latch pair and phase "
-              f"chain of slice k+1 through the gate of slice k")
-        print(delay_table(delays))
-        print("rail levels over every seed and slice, as a share of VDD")
-        print(rail_table(runs))
-    except FloorError as error:
-        for line in str(error).splitlines():
-            print(f"rising_path: {line}", file=sys.stderr)
-        return 1
-    return 0
+    ran = run_seeds(args.corner, seeds, args.jobs) if args.run else True
+
+    # A seed that failed is named and fails the command, and the tables cover
+    # the others so that the stages of a run with one runt can still be read.
+    runs, errors = collect_known(args.root, args.corner, seeds)
+    for line in errors:
+        print(f"rising_path: {line}", file=sys.stderr)
+    if len(runs) >= 2:
+        try:
+            delays = stage_delays(runs)
+            left_out = sorted(set(seeds) - set(runs))
+            label = "seed" if len(left_out) == 1 else "seeds"
+            note = f", {label} {', '.join(map(str, left_out))} left out as failed" if left_out else ""
+            print(f"rising path at {args.corner}, {len(runs)} seeds{note}; Pk rises from the latch pair "
+                  f"and phase chain of slice k+1 through the gate of slice k")
+            print(delay_table(delays))
+            print("rail levels over every seed and slice, as a share of VDD")
+            print(rail_table(runs))
+        except FloorError as error:
+            print(f"rising_path: {error}", file=sys.stderr)
+            return 1
+    return 0 if ran and not errors and len(runs) >= 2 else 1
 
 
 if __name__ == "__main__":

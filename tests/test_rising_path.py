@@ -167,7 +167,13 @@ def test_cli_names_every_bad_seed(tmp_path, capsys):
     assert "ss_cold_seed_2/run.log: a measure failed" in printed.err
     assert "ss_cold_seed_4/run.log: an output or latch pair misses" in printed.err
     assert "ss_cold_seed_5/run.log is missing" in printed.err
-    assert "total" not in printed.out
+    assert "2 seeds, seeds 2, 4, 5 left out as failed" in printed.out
+
+
+def test_cli_with_fewer_than_two_good_seeds_prints_no_table(tmp_path, capsys):
+    make_runs(tmp_path, [log_text(), log_text(divides=0)])
+    assert rising_path.main(["--root", str(tmp_path), "--seeds", "2"]) == 1
+    assert "total" not in capsys.readouterr().out
 
 
 def test_cli_prints_both_tables(tmp_path, capsys):
