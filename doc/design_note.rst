@@ -147,18 +147,27 @@ The two mismatch rows are the open items of the design, with their
 figures in signoff/pending and their attempts in doc/failures.rst 8. The
 quadrature error at ss_cold is the main figure of the specification and is
 missed. The latches' own crossings stay within 2.9 degrees over the 40
-seeds, and the slices multiply the latch draws into most of the error.
-Resizing the divider and the slices would take at least 188 mW against the
-8.8 mW that the 20 mW limit leaves them (doc/failures.rst 8.5). A fifth
-slice that reads only the latch crossings, through a resistor-loaded
-predriver and an AC-coupled first stage, still spread the phases by 7 to
-15 degrees of sigma in the CMOS stages after it (8.7). At ss_cold a
-fanout-of-four inverter takes about 120 ps, so the 208 ps half period at
-2.4 GHz is 1.7 FO4, and the slices' CMOS stages run near their speed
-limit with delays that move with every draw (8.8).
-An untrimmed 4 degree limit at 1.08 V on this kit is therefore held as out
-of reach for CMOS slices, and the seeds that do not divide are runt pulses
-from the same phase errors (8.9).
+seeds, while the built slices spread each output's path by 10 to 12 ps of
+sigma against P0's at ss_cold (``make rising-path``), because their CMOS
+stages do not reach the rails there and each stage's delay follows its
+draws.
+
+The slices were then redesigned on railed stages of three separate
+instances at a fanout of 1.2 or less (doc/failures.rst 8.11 to 8.15). That
+chain fixes a first-stage input of about 31 fF from the serializer load
+back, and at ss_cold that stage rails only from a swing of 0.3 V either
+side of its trip point at 4 V/ns. A converter whose pair stays within the
+latch load that keeps the divider's free-running frequency out of the band
+delivers 0.20 to 0.28 V, so no form of that size divided under mismatch.
+A pair three times the latch load rails the chain, but it needs the
+latches at about twice their current and brings the channel to about
+23 mW, and its first stage, driven at the converter's slope, still spreads
+by 4.9 ps a slice. The row is therefore held as out of reach at 1.08 V on
+this plan within the 20 mW limit (8.16), and the seeds that do not divide
+are runt pulses from the same phase errors (8.9).
+
+The phase nets now have equal wiring, which took the quadrature error
+without mismatch at ss_cold from 3.47 to 0.09 degree (8.17).
 
 5. Rows run
 -----------
