@@ -304,7 +304,7 @@ model's mismatch sensitivities at 1.08 V is shown below (``make yield``).
 At ss_cold 18.5% of the samples are within 4 degrees and 96.9% divide. At
 ss_hot, with the divider clock at the channel's 1.10 Vpp, 7.8% are within
 4 degrees and 89.1% divide. The model's sigma after P0 (7.9 to 8.5 degrees
-at ss_cold) reads 10% to 20% below the 40-seed runs of the slices' paths
+at ss_cold) reads 10% to 26% below the 40-seed runs of the slices' paths
 (``make rising-path``, 8.8 to 10.6 degrees, doc/design_review.rst R2).
 
 .. image:: yield_quadrature.png
