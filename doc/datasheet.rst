@@ -153,25 +153,25 @@ column, except the two model rows.
      - extracted core, other cells schematic
    * - duty_low
      - tt, 4.8 GHz, code 2, at VDD/2
-     - 25.81
-     - 25.81
-     - 25.81
+     - 25.84
+     - 25.84
+     - 25.84
      - %
      - at least 23 %
      - extracted core, other cells schematic
    * - duty_high
      - tt, 4.8 GHz, code 2, at VDD/2
-     - 26.89
-     - 26.89
-     - 26.89
+     - 25.85
+     - 25.85
+     - 25.85
      - %
      - at most 27 %
      - extracted core, other cells schematic
    * - power
      - tt, 4.8 GHz, code 2, bias reference included
-     - 19.36
-     - 19.36
-     - 19.36
+     - 19.4
+     - 19.4
+     - 19.4
      - mW
      - at most 20 mW
      - extracted core, other cells schematic
@@ -201,7 +201,7 @@ column, except the two model rows.
      - extracted core, other cells schematic
    * - ringing
      - ff_cold, every code, 10 ns to 12 ns after a 100 mV kick
-     - 6.563
+     - 6.562
      - 7.7
      - 9.396
      - mV
@@ -218,22 +218,22 @@ column, except the two model rows.
    * - mismatch_division
      - ss_cold, 40 seeds, 4.8 GHz, code 2
      - ..
-     - 33 of 40 runs
+     - 32 of 40 runs
      - ..
      - ..
      - at least 1
      - extracted core, other cells schematic
    * - quadrature_error
      - ss_cold, 40 seeds, 4.8 GHz, code 2
-     - 5.145
-     - 17.48
+     - 5.153
+     - 17.71
      - 180
      - deg
      - at most 4 deg
      - extracted core, other cells schematic
    * - model_amplitude
      - four corners, 4.8 GHz, code 2
-     - 0.3657
+     - 0.3716
      - 1.827
      - 6.02
      - %
@@ -249,9 +249,9 @@ column, except the two model rows.
      - model, .noise estimate
    * - supply_ripple
      - tt, 50 mVpp at 50 MHz on VDD
-     - 10.75
-     - 10.75
-     - 10.75
+     - 10.76
+     - 10.76
+     - 10.76
      - ps
      - at most 3 ps
      - extracted core, other cells schematic

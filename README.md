@@ -18,35 +18,35 @@ katydid-quad is the quadrature lane clock of a multi-lane serial-link chip on IH
 
 <!-- results: written by make table -->
 
-The table below is the last `signoff run signoff/channel.toml`, on the extracted gm_driver and tank_core with the schematics of the other cells, as copied to spec/table.md.
+The table below is the last `signoff run signoff/channel.toml`, on the extracted gm_driver and tank_core with the schematics of the other cells, from spec/table.md with the netlist of each row added.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| 1 when P0, P1, P2, P3 rise in that order in each of 20 output cycles | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| lowest duty cycle of the four outputs, at half supply, over 20 output cycles | at least 23 | 25.812 | % | tt | 25.812 | 25.812 | met on the schematic |
-| highest duty cycle of the four outputs, at half supply, over 20 output cycles | at most 27 | 26.887 | % | tt | 26.887 | 26.887 | met on the schematic |
-| mean supply power over 20 output cycles, bias reference included | at most 20 | 19.361 | mW | tt | 19.361 | 19.361 | met on the schematic |
-| 1 when every output runs at fin/2, in order, one pulse a cycle, over 20 output cycles after power-up | at least 1 | 1 |  | tt code=0 edge=0 | 1 | 1 | met on the schematic |
-| differential peak-to-peak swing at the divider clock input | at least 0.8 | 1.0038 | V | ss_hot code=3 edge=0 | 1.0038 | 1.9909 | met on the schematic |
-| third harmonic of the differential divider input against its fundamental | at most -35 | -41.417 | dBc | ss_cold code=0 edge=1 | -65.998 | -41.417 | met on the schematic |
-| differential peak-to-peak on the tank from 10 ns to 12 ns after the kick | at most 20 | 9.3957 | mV | ff_cold code=0 | 6.5625 | 9.3957 | met on the schematic |
-| the boosted tank decays at every corner and bank code | at most 20 | 19.142 | mV | ss_cold code=0 | 2.6898 | 19.142 | met on the schematic |
-| mismatch_division | at least 1 | 0 |  | ss_cold sample 2 | 0 | 1 | missed on the schematic |
-| largest departure of an output's rising edge from its ideal 90-degree place | at most 4 | 180 | deg | ss_cold sample 2 | 5.1448 | 180 | missed on the schematic |
-| model divider-input amplitude against the transistors', 4.8 GHz | at most 10 | 6.02 | % | ff_cold | 0.3657 | 6.02 | met on the schematic |
-| additive jitter, 10 kHz to 10 MHz, an estimate from .noise | at most 50 | 18.34 | fs | ss_hot | 9.194 | 18.34 | met on the schematic (stretch) |
-| output edge displacement under 50 mVpp, 50 MHz supply ripple | at most 3 | 10.749 | ps | tt | 10.749 | 10.749 | missed on the schematic (stretch) |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| 1 when P0, P1, P2, P3 rise in that order in each of 20 output cycles | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other cells schematic |
+| lowest duty cycle of the four outputs, at half supply, over 20 output cycles | at least 23 | 25.839 | % | tt | 25.839 | 25.839 | met | extracted core, other cells schematic |
+| highest duty cycle of the four outputs, at half supply, over 20 output cycles | at most 27 | 25.846 | % | tt | 25.846 | 25.846 | met | extracted core, other cells schematic |
+| mean supply power over 20 output cycles, bias reference included | at most 20 | 19.401 | mW | tt | 19.401 | 19.401 | met | extracted core, other cells schematic |
+| 1 when every output runs at fin/2, in order, one pulse a cycle, over 20 output cycles after power-up | at least 1 | 1 |  | tt code=0 edge=0 | 1 | 1 | met | extracted core, other cells schematic |
+| differential peak-to-peak swing at the divider clock input | at least 0.8 | 1.0038 | V | ss_hot code=3 edge=0 | 1.0038 | 1.9909 | met | extracted core, other cells schematic |
+| third harmonic of the differential divider input against its fundamental | at most -35 | -41.417 | dBc | ss_cold code=0 edge=1 | -66.003 | -41.417 | met | extracted core, other cells schematic |
+| differential peak-to-peak on the tank from 10 ns to 12 ns after the kick | at most 20 | 9.3956 | mV | ff_cold code=0 | 6.5625 | 9.3956 | met | extracted core, other cells schematic |
+| the boosted tank decays at every corner and bank code | at most 20 | 19.142 | mV | ss_cold code=0 | 2.6898 | 19.142 | met | extracted core, other cells schematic |
+| mismatch_division | at least 1 | 0 |  | ss_cold sample 2 | 0 | 1 | missed | extracted core, other cells schematic |
+| largest departure of an output's rising edge from its ideal 90-degree place | at most 4 | 180 | deg | ss_cold sample 2 | 5.1531 | 180 | missed | extracted core, other cells schematic |
+| model divider-input amplitude against the transistors', 4.8 GHz | at most 10 | 6.02 | % | ff_cold | 0.3716 | 6.02 | met | model against the extracted core |
+| additive jitter, 10 kHz to 10 MHz, an estimate from .noise | at most 50 | 18.34 | fs | ss_hot | 9.194 | 18.34 | met (stretch) | model, .noise estimate |
+| output edge displacement under 50 mVpp, 50 MHz supply ripple | at most 3 | 10.759 | ps | tt | 10.759 | 10.759 | missed (stretch) | extracted core, other cells schematic |
 
-The table below is the last `signoff run signoff/core.toml`, on the extracted gm_driver and tank_core, as copied to spec/core_table.md.
+The table below is the last `signoff run signoff/core.toml`, on the extracted gm_driver and tank_core, from spec/core_table.md with the netlist of each row added.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| differential peak-to-peak at the divider clock input, fin = 5.2 - 0.15*(code+edge) GHz, drawn gm driver and tank core | at least 0.8 | 0.99667 | V | ss_hot code=3 edge=0 | 0.99667 | 1.9857 | met |
-| differential peak-to-peak on the tank 10 ns to 12 ns after a 100 mV differential kick, no input, drawn tank core | at most 20 | 14.963 | mV | ss_cold code=0 | 4.1266 | 14.963 | met |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| differential peak-to-peak at the divider clock input, fin = 5.2 - 0.15*(code+edge) GHz, drawn gm driver and tank core | at least 0.8 | 0.99667 | V | ss_hot code=3 edge=0 | 0.99667 | 1.9857 | met | extracted core, divider schematic |
+| differential peak-to-peak on the tank 10 ns to 12 ns after a 100 mV differential kick, no input, drawn tank core | at most 20 | 14.963 | mV | ss_cold code=0 | 4.1266 | 14.963 | met | extracted core, divider schematic |
 
 <!-- end of results -->
 
-The tables come from a clean-clone run of .ci/run, which took 23 minutes on 8 cores. Two later clean-clone runs on another host gave the same figures in every row in 31 min 36 s and 29 min 43 s, so the 30 minutes aimed at hold there without margin (signoff/pending). The drawn core passes DRC, LVS and extraction, both of its rows are met at every corner and its three planted faults are caught. On the channel, the typical rows (phase order, duty cycle, power), division, the divider input, the third harmonic, ringing, stability and the model's agreement are met at every corner on the extracted core, every run settles within 0.62% and every device stays below 1.5 V (make runs, 1.497 V worst). The quadrature error under mismatch at ss_cold misses after five attempts at the slice conversion (5.1 to 47.1 degrees over the 33 of 40 seeds that divide), and 7 of the 40 seeds do not divide in the channel. At ss_cold the 2.4 GHz half period is only 1.7 fanout-of-four inverter delays, so the CMOS stages of the slices run near their speed limit and their delays move with every draw, and resizing them cannot meet the error within the power limit. Both rows are held as out of reach, the division misses being runt pulses from the same phase errors (doc/failures.rst 8.5 and 8.7 to 8.9). signoff/pending lists every open row with its figure and reason.
+The tables come from `signoff run` of both configurations on the final cells, copied by make table. The drawn core passes DRC, LVS and extraction, both of its rows are met at every corner and its three planted faults are caught. On the channel, the typical rows (phase order, duty cycle, power), division, the divider input, the third harmonic, ringing, stability and the model's agreement are met at every corner on the extracted core, every run settles within 0.62% and every device stays below 1.5 V (make runs, 1.497 V worst). The quadrature error under mismatch at ss_cold is missed (5.2 to 43.4 degrees over the 32 of 40 seeds that divide), and 8 of the 40 seeds leave one output a runt. The slices were redesigned on railed stages of three separate instances at a fanout of 1.2 or less, and four forms were tried. At ss_cold the first stage of that chain rails only from 0.3 V either side of its trip point at 4 V/ns, while a converter within the latch load that keeps the divider's free-running frequency out of the band delivers 0.20 to 0.28 V, and the converter that rails it would take the channel to about 23 mW. Both rows are therefore held as out of reach (doc/failures.rst 8.11 to 8.16), and the built slices are those of the fourth attempt with equal phase nets, which removed 3.4 degrees of systematic error (8.17). signoff/pending lists every open row with its figure and reason.
 
 The datasheet is doc/datasheet.rst and the design note, which says what changed from the published 55 nm design and why, is doc/design_note.rst. The design failures are in doc/failures.rst and the review findings, with the runs that cover them, in doc/design_review.rst.
 
