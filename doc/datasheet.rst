@@ -293,7 +293,7 @@ clean-clone sign-off run.
 .. image:: typical_outputs.png
 
 The quadrature error of each of the 40 mismatch seeds at ss_cold is shown
-below (``make mismatch-plot``, from the mismatch bench of the clean-clone
+below (``make mismatch-plot``, from the mismatch bench of the last
 sign-off run). Seeds that do not divide are printed as 180 degrees and
 drawn in gray.
 
