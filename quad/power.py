@@ -13,10 +13,9 @@ so that share is booked to the tank.
 
 import argparse
 import pathlib
-import re
 import sys
 
-from quad import review
+from quad import floor, review
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "katydid_quad.spice"
@@ -35,7 +34,6 @@ BLOCKS = {
 }
 
 WINDOW = "from=5n to=13.333n"
-FIGURE = re.compile(r"^(?:\S+ \S+: )?power_(\w+)_mw = (\S+)$")
 
 
 class PowerError(Exception):
@@ -152,20 +150,14 @@ echo "power_reference_and_load_mw = $&p_rest"
 # Figures
 # ------------------------------------------------------------------------------
 
-def read_powers(text, instances):
+def read_powers(path, instances):
     """Power of each instance and of the shared supply, from a run log."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise PowerError(f"power_{match.group(1)}_mw = {match.group(2)} is not a number") from None
-        if value != value or value in (float("inf"), float("-inf")):
-            raise PowerError(f"power_{match.group(1)}_mw is not finite")
-        found[match.group(1)] = value
+    try:
+        figures = floor.read_figures(path)
+    except floor.FloorError as error:
+        raise PowerError(str(error)) from None
+    found = {name[len("power_"):-len("_mw")]: value for name, value in figures.items()
+             if name.startswith("power_") and name.endswith("_mw")}
     missing = [name for name in list(instances) + ["reference_and_load"] if name not in found]
     if missing:
         raise PowerError(f"no power printed for {', '.join(missing)}")
@@ -209,7 +201,7 @@ def main(argv=None):
         print(f"power: the run failed, see {folder}/run.log", file=sys.stderr)
         return 1
     try:
-        powers = read_powers((folder / "run.log").read_text(), instances)
+        powers = read_powers(folder / "run.log", instances)
     except PowerError as error:
         print(f"power: {folder}/run.log: {error}", file=sys.stderr)
         return 1

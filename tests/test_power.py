@@ -42,26 +42,33 @@ def test_split_refuses_a_top_cell_it_cannot_split(text, message):
         power.split_top(text)
 
 
-def log(values):
-    return "\n".join(f"power_split tt: power_{name}_mw = {value}" for name, value in values.items()) + "\n"
+def log(tmp_path, values):
+    path = tmp_path / "run.log"
+    path.write_text("\n".join(f"power_split tt: power_{name}_mw = {value}" for name, value in values.items()) + "\n")
+    return path
 
 
-def test_blocks_sum_their_instances_in_either_order():
+def test_blocks_sum_their_instances_in_either_order(tmp_path):
     instances = ["XRX", "XPB0", "XPB1", "XLT"]
     values = {"XRX": 4.0, "XPB0": 1.5, "XPB1": 0.25, "XLT": 3.0, "reference_and_load": 0.5}
-    blocks = power.by_block(power.read_powers(log(values), instances), instances)
+    blocks = power.by_block(power.read_powers(log(tmp_path, values), instances), instances)
     assert blocks == {"receiver": 4.0, "pulse_buffer": 1.75, "tank_core": 3.0,
                       "reference and serializer load": 0.5}
     swapped = dict(values, XPB0=0.25, XPB1=1.5)
-    assert power.by_block(power.read_powers(log(swapped), instances), instances)["pulse_buffer"] == 1.75
+    assert power.by_block(power.read_powers(log(tmp_path, swapped), instances), instances)["pulse_buffer"] == 1.75
     assert power.table(blocks).splitlines()[-1].split()[-1] == "9.250"
 
 
-def test_missing_or_garbled_power_fails():
+def test_missing_or_garbled_power_fails(tmp_path):
     instances = ["XRX", "XPB0"]
     with pytest.raises(power.PowerError, match="XPB0"):
-        power.read_powers(log({"XRX": 4.0, "reference_and_load": 0.5}), instances)
+        power.read_powers(log(tmp_path, {"XRX": 4.0, "reference_and_load": 0.5}), instances)
     with pytest.raises(power.PowerError, match="not a number"):
-        power.read_powers(log({"XRX": "4.0e", "XPB0": 1.0, "reference_and_load": 0.5}), instances)
+        power.read_powers(log(tmp_path, {"XRX": "4.0e", "XPB0": 1.0, "reference_and_load": 0.5}), instances)
     with pytest.raises(power.PowerError, match="not finite"):
-        power.read_powers(log({"XRX": "nan", "XPB0": 1.0, "reference_and_load": 0.5}), instances)
+        power.read_powers(log(tmp_path, {"XRX": "nan", "XPB0": 1.0, "reference_and_load": 0.5}), instances)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(power.PowerError, match="missing"):
+        power.read_powers(tmp_path / "run.log", ["XRX"])
