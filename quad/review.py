@@ -94,6 +94,8 @@ REVIEW = [
     ("R10", "review/divider_buffers.sp", ["tt"]),
     ("R15", "review/slice_load.sp", ["tt", "ss_cold", "ss_hot", "ff_cold"]),
     ("R14", "review/inverter_fo4.sp", ["tt", "ss_cold", "ss_hot", "ff_cold"]),
+    ("R18", "review/stage_swing.sp", ["ss_cold", "ss_hot"]),
+    ("R19", "review/converter_drive.sp", ["tt", "ss_cold"]),
 ]
 
 
