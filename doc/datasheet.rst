@@ -153,25 +153,25 @@ column, except the two model rows.
      - extracted core, other cells schematic
    * - duty_low
      - tt, 4.8 GHz, code 2, at VDD/2
-     - 25.84
-     - 25.84
-     - 25.84
+     - 25.83
+     - 25.83
+     - 25.83
      - %
      - at least 23 %
      - extracted core, other cells schematic
    * - duty_high
      - tt, 4.8 GHz, code 2, at VDD/2
-     - 25.85
-     - 25.85
-     - 25.85
+     - 25.83
+     - 25.83
+     - 25.83
      - %
      - at most 27 %
      - extracted core, other cells schematic
    * - power
      - tt, 4.8 GHz, code 2, bias reference included
-     - 19.4
-     - 19.4
-     - 19.4
+     - 19.56
+     - 19.56
+     - 19.56
      - mW
      - at most 20 mW
      - extracted core, other cells schematic
@@ -185,89 +185,89 @@ column, except the two model rows.
      - extracted core, other cells schematic
    * - divider_input
      - four corners, both band edges of every code
-     - 1.004
-     - 1.511
-     - 1.991
+     - 0.9989
+     - 1.476
+     - 1.956
      - V
      - at least 0.8 V
      - extracted core, other cells schematic
    * - third_harmonic
      - four corners, both band edges of every code
-     - -66
-     - -47.33
-     - -41.42
+     - -56.57
+     - -47.13
+     - -42.93
      - dBc
      - at most -35 dBc
      - extracted core, other cells schematic
    * - ringing
      - ff_cold, every code, 10 ns to 12 ns after a 100 mV kick
-     - 6.562
-     - 7.7
-     - 9.396
+     - 6.018
+     - 7.052
+     - 8.593
      - mV
      - at most 20 mV
      - extracted core, other cells schematic
    * - stability
      - four corners, every code, 10 ns to 12 ns after a 100 mV kick
-     - 2.69
-     - 7.283
-     - 19.14
+     - 0.002426
+     - 5.186
+     - 13.48
      - mV
      - at most 20 mV
      - extracted core, other cells schematic
    * - mismatch_division
      - ss_cold, 40 seeds, 4.8 GHz, code 2
      - ..
-     - 32 of 40 runs
+     - 29 of 40 runs
      - ..
      - ..
      - at least 1
      - extracted core, other cells schematic
    * - quadrature_error
      - ss_cold, 40 seeds, 4.8 GHz, code 2
-     - 5.153
-     - 17.71
+     - 6.732
+     - 19.59
      - 180
      - deg
      - at most 4 deg
      - extracted core, other cells schematic
    * - model_amplitude
      - four corners, 4.8 GHz, code 2
-     - 0.3716
-     - 1.827
-     - 6.02
+     - 0.4866
+     - 1.445
+     - 5.636
      - %
      - at most 10 %
      - model against the extracted core
    * - jitter
      - four corners, 10 kHz to 10 MHz, an estimate from .noise
-     - 9.194
-     - 11.47
-     - 18.34
+     - 8.855
+     - 11.13
+     - 17.25
      - fs
      - at most 50 fs
      - model, .noise estimate
    * - supply_ripple
      - tt, 50 mVpp at 50 MHz on VDD
-     - 10.76
-     - 10.76
-     - 10.76
+     - 10.82
+     - 10.82
+     - 10.82
      - ps
      - at most 3 ps
      - extracted core, other cells schematic
    * - drive_input
      - four corners, both band edges of codes 0 and 3
-     - 0.9967
-     - 1.491
-     - 1.986
+     - 0.9965
+     - 1.462
+     - 1.953
      - V
      - at least 0.8 V
      - extracted core, divider schematic
    * - tank_ringing
      - four corners, every code, 10 ns to 12 ns after a 100 mV kick
-     - 4.127
-     - 7.647
-     - 14.96
+     - 1.514
+     - 6.35
+     - 12
      - mV
      - at most 20 mV
      - extracted core, divider schematic
@@ -301,11 +301,11 @@ drawn in gray.
 
 The distribution of the quadrature error over 2000 samples drawn from the
 model's mismatch sensitivities at 1.08 V is shown below (``make yield``).
-At ss_cold 18.5% of the samples are within 4 degrees and 96.9% divide. At
-ss_hot, with the divider clock at the channel's 1.10 Vpp, 7.8% are within
-4 degrees and 89.1% divide. The model's sigma after P0 (7.9 to 8.5 degrees
-at ss_cold) reads 10% to 26% below the 40-seed runs of the slices' paths
-(``make rising-path``, 8.8 to 10.6 degrees, doc/design_review.rst R2).
+At ss_cold 24.5% of the samples are within 4 degrees and 98.3% divide. At
+ss_hot, with the divider clock at 1.11 Vpp as in the channel, 12.8% are within
+4 degrees and 92.8% divide. The model's sigma after P0 is 7.0 to 7.2
+degrees at ss_cold, against 6.7 to 9.4 degrees over the 40 seeds of
+``make floor`` (doc/design_review.rst R2).
 
 .. image:: yield_quadrature.png
 

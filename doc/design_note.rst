@@ -147,7 +147,7 @@ The two mismatch rows are the open items of the design, with their
 figures in signoff/pending and their attempts in doc/failures.rst 8. The
 quadrature error at ss_cold is the main figure of the specification and is
 missed. The latches' own crossings stay within 2.9 degrees over the 40
-seeds, while the built slices spread each output's path by 10 to 12 ps of
+seeds, while the built slices spread each output's path by 8 to 12 ps of
 sigma against P0's at ss_cold (``make rising-path``), because their CMOS
 stages do not reach the rails there and each stage's delay follows its
 draws.
@@ -161,13 +161,15 @@ latch load that keeps the divider's free-running frequency out of the band
 delivers 0.20 to 0.28 V, so no form of that size divided under mismatch.
 A pair three times the latch load rails the chain, but it needs the
 latches at about twice their current and brings the channel to about
-23 mW, and its first stage, driven at the converter's slope, still spreads
+23.5 mW, and its first stage, driven at the converter's slope, still spreads
 by 4.9 ps a slice. The row is therefore held as out of reach at 1.08 V on
 this plan within the 20 mW limit (8.16), and the seeds that do not divide
 are runt pulses from the same phase errors (8.9).
 
 The phase nets now have equal wiring, which took the quadrature error
-without mismatch at ss_cold from 3.47 to 0.09 degree (8.17).
+without mismatch at ss_cold from 3.47 to 0.09 degree (8.17), and the
+divider's pairs are split into four separate instances each, which brings
+its latch crossings to 0.50 to 0.61 degree of sigma (4.18).
 
 5. Rows run
 -----------

@@ -296,9 +296,35 @@ in the cells.
    in copies of the decks, divided at all three frequencies at ss_cold but
    not at 4.5 GHz at ss_hot, and free-ran at 3.16 GHz. The two margins are
    therefore not met together by sizing this divider at 1.08 V. Both stay
-   listed in signoff/pending, and the divider is unchanged, since the
-   specification's rows that it serves (division and the divider input at
-   every corner, ringing and stability) are met.
+   listed in signoff/pending, and the divider was not resized for them,
+   since the specification's rows that it serves (division and the divider
+   input at every corner, ringing and stability) are met. Its pairs were
+   later split into instances (4.18).
+
+4.18 Divider pairs split into instances slowed the latch loop
+   Every data, regenerative and clock pair device was split into four
+   separate instances of 2 um fingers, with the same total width and
+   length, so that the kit's length and width draws average. Its latch
+   crossings were predicted at 0.71, 0.86 and 0.71 degree of sigma at
+   ss_cold, still over the 0.7 degree share, and the free-running
+   frequency fell by about 7% (3.213 GHz at tt, 2.929 GHz at ss_cold,
+   3.033 GHz at ss_hot and 3.310 GHz at ff_cold), so tt and ff_cold would
+   fail the keep-out as well (``review/divider_rest.sp``). In the kit's
+   model the gate overlap a micron depends on the fingers of an instance
+   (0.607, 0.507, 0.457 and 0.433 fF/um for 1, 2, 4 and 8 fingers), so
+   four instances put 4 to 6 fF more on each latch output. A tail of 44
+   units at the same swing restored the frequency but lost the 0.4 Vpp
+   division at 4.5 GHz at tt and ff_cold. The divider now has 1.1 mA tails
+   with 510 ohm loads of 4 um by 7.6 um, clock pairs of four 6 um
+   instances at L of 0.13 um (3.1 um2 a device) and a 10.8 um coupling cap
+   that keeps the tank's load near today's. Over 40 seeds at ss_cold the
+   latch crossings have 0.58, 0.61 and 0.50 degree of sigma (worst 1.86
+   degrees), it free-runs at 3.403, 3.119, 3.203 and 3.515 GHz (0.7% to
+   1.7% below the previous divider), it divides 0.4 Vpp at tt and ff_cold
+   at all three frequencies, at 4.9 and 5.3 GHz at ss_cold and at none at
+   ss_hot, and it draws 2.31 mW at tt against 2.15 mW
+   (``review/divider_floor.sp`` with the slices at nominal,
+   ``review/divider_sense.sp``).
 
 5. Benches
 ----------
@@ -1044,12 +1070,12 @@ the same in all three. Each attempt is listed with its run and best figure.
    converter with the current to rail the chain (8.15) needs about three
    times the latch load, so the latches need about twice their current to
    keep the free-running frequency of R15 and R16. That adds about
-   2.2 mW in the divider (4.4 mW for the two latches against 2.21 mW,
+   2.4 mW in the divider (4.7 mW for the two latches against 2.37 mW,
    ``make power``) and 1.6 mW in the slices (8.15), which takes the
-   channel from 19.40 mW to about 23.2 mW at tt against the 20 mW limit.
+   channel from 19.56 mW to about 23.5 mW at tt against the 20 mW limit.
    The delivery cannot give that up, because the band's divider input at
-   ss_hot, code 3, edge 0 is 1.004 Vpp against the 1.0 Vpp that the plan
-   holds after any cut. Even then the first stage's delay spreads by
+   ss_hot, code 3, edge 0 is 0.999 Vpp, already under the 1.0 Vpp that
+   the plan holds after any cut. Even then the first stage's delay spreads by
    4.85 ps a slice (8.15) against the 0.4 ps a stage that the budget
    takes from rail-driven stages, because its input crosses the trip point
    at the converter's slope and not at a CMOS stage's. The quadrature error
@@ -1076,7 +1102,8 @@ the same in all three. Each attempt is listed with its run and best figure.
 
 8.18 State
    The fourth attempt's slices (8.6) stay built, with the phase nets of
-   8.17. The phase-path plan was tried in four forms (8.12 to 8.15), and the
+   8.17, behind the divider of 4.18, whose latch crossings meet their
+   0.7 degree share. The phase-path plan was tried in four forms (8.12 to 8.15), and the
    quadrature error and mismatch division rows stay open with the bound of
    8.16 and the figures of the last sign-off run. ``review/rising_path.sp``
    (``make rising-path``) times every stage of the built slices over the

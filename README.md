@@ -23,30 +23,30 @@ The table below is the last `signoff run signoff/channel.toml`, on the extracted
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
 | 1 when P0, P1, P2, P3 rise in that order in each of 20 output cycles | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core, other cells schematic |
-| lowest duty cycle of the four outputs, at half supply, over 20 output cycles | at least 23 | 25.839 | % | tt | 25.839 | 25.839 | met | extracted core, other cells schematic |
-| highest duty cycle of the four outputs, at half supply, over 20 output cycles | at most 27 | 25.846 | % | tt | 25.846 | 25.846 | met | extracted core, other cells schematic |
-| mean supply power over 20 output cycles, bias reference included | at most 20 | 19.401 | mW | tt | 19.401 | 19.401 | met | extracted core, other cells schematic |
+| lowest duty cycle of the four outputs, at half supply, over 20 output cycles | at least 23 | 25.829 | % | tt | 25.829 | 25.829 | met | extracted core, other cells schematic |
+| highest duty cycle of the four outputs, at half supply, over 20 output cycles | at most 27 | 25.83 | % | tt | 25.83 | 25.83 | met | extracted core, other cells schematic |
+| mean supply power over 20 output cycles, bias reference included | at most 20 | 19.557 | mW | tt | 19.557 | 19.557 | met | extracted core, other cells schematic |
 | 1 when every output runs at fin/2, in order, one pulse a cycle, over 20 output cycles after power-up | at least 1 | 1 |  | tt code=0 edge=0 | 1 | 1 | met | extracted core, other cells schematic |
-| differential peak-to-peak swing at the divider clock input | at least 0.8 | 1.0038 | V | ss_hot code=3 edge=0 | 1.0038 | 1.9909 | met | extracted core, other cells schematic |
-| third harmonic of the differential divider input against its fundamental | at most -35 | -41.417 | dBc | ss_cold code=0 edge=1 | -66.003 | -41.417 | met | extracted core, other cells schematic |
-| differential peak-to-peak on the tank from 10 ns to 12 ns after the kick | at most 20 | 9.3956 | mV | ff_cold code=0 | 6.5625 | 9.3956 | met | extracted core, other cells schematic |
-| the boosted tank decays at every corner and bank code | at most 20 | 19.142 | mV | ss_cold code=0 | 2.6898 | 19.142 | met | extracted core, other cells schematic |
-| mismatch_division | at least 1 | 0 |  | ss_cold sample 2 | 0 | 1 | missed | extracted core, other cells schematic |
-| largest departure of an output's rising edge from its ideal 90-degree place | at most 4 | 180 | deg | ss_cold sample 2 | 5.1531 | 180 | missed | extracted core, other cells schematic |
-| model divider-input amplitude against the transistors', 4.8 GHz | at most 10 | 6.02 | % | ff_cold | 0.3716 | 6.02 | met | model against the extracted core |
-| additive jitter, 10 kHz to 10 MHz, an estimate from .noise | at most 50 | 18.34 | fs | ss_hot | 9.194 | 18.34 | met (stretch) | model, .noise estimate |
-| output edge displacement under 50 mVpp, 50 MHz supply ripple | at most 3 | 10.759 | ps | tt | 10.759 | 10.759 | missed (stretch) | extracted core, other cells schematic |
+| differential peak-to-peak swing at the divider clock input | at least 0.8 | 0.99888 | V | ss_hot code=3 edge=0 | 0.99888 | 1.9557 | met | extracted core, other cells schematic |
+| third harmonic of the differential divider input against its fundamental | at most -35 | -42.93 | dBc | ss_cold code=0 edge=1 | -56.566 | -42.93 | met | extracted core, other cells schematic |
+| differential peak-to-peak on the tank from 10 ns to 12 ns after the kick | at most 20 | 8.5932 | mV | ff_cold code=0 | 6.0178 | 8.5932 | met | extracted core, other cells schematic |
+| the boosted tank decays at every corner and bank code | at most 20 | 13.48 | mV | ss_cold code=0 | 0.0024262 | 13.48 | met | extracted core, other cells schematic |
+| mismatch_division | at least 1 | 0 |  | ss_cold sample 1 | 0 | 1 | missed | extracted core, other cells schematic |
+| largest departure of an output's rising edge from its ideal 90-degree place | at most 4 | 180 | deg | ss_cold sample 1 | 6.7321 | 180 | missed | extracted core, other cells schematic |
+| model divider-input amplitude against the transistors', 4.8 GHz | at most 10 | 5.636 | % | ff_cold | 0.4866 | 5.636 | met | model against the extracted core |
+| additive jitter, 10 kHz to 10 MHz, an estimate from .noise | at most 50 | 17.25 | fs | ss_hot | 8.855 | 17.25 | met (stretch) | model, .noise estimate |
+| output edge displacement under 50 mVpp, 50 MHz supply ripple | at most 3 | 10.823 | ps | tt | 10.823 | 10.823 | missed (stretch) | extracted core, other cells schematic |
 
 The table below is the last `signoff run signoff/core.toml`, on the extracted gm_driver and tank_core, from spec/core_table.md with the netlist of each row added.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| differential peak-to-peak at the divider clock input, fin = 5.2 - 0.15*(code+edge) GHz, drawn gm driver and tank core | at least 0.8 | 0.99667 | V | ss_hot code=3 edge=0 | 0.99667 | 1.9857 | met | extracted core, divider schematic |
-| differential peak-to-peak on the tank 10 ns to 12 ns after a 100 mV differential kick, no input, drawn tank core | at most 20 | 14.963 | mV | ss_cold code=0 | 4.1266 | 14.963 | met | extracted core, divider schematic |
+| differential peak-to-peak at the divider clock input, fin = 5.2 - 0.15*(code+edge) GHz, drawn gm driver and tank core | at least 0.8 | 0.99646 | V | ss_hot code=3 edge=0 | 0.99646 | 1.9532 | met | extracted core, divider schematic |
+| differential peak-to-peak on the tank 10 ns to 12 ns after a 100 mV differential kick, no input, drawn tank core | at most 20 | 12.003 | mV | ss_cold code=0 | 1.5139 | 12.003 | met | extracted core, divider schematic |
 
 <!-- end of results -->
 
-The tables come from `signoff run` of both configurations on the final cells, copied by make table. The drawn core passes DRC, LVS and extraction, both of its rows are met at every corner and its three planted faults are caught. On the channel, the typical rows (phase order, duty cycle, power), division, the divider input, the third harmonic, ringing, stability and the model's agreement are met at every corner on the extracted core, every run settles within 0.62% and every device stays below 1.5 V (make runs, 1.497 V worst). The quadrature error under mismatch at ss_cold is missed (5.2 to 43.4 degrees over the 32 of 40 seeds that divide), and 8 of the 40 seeds leave one output a runt. The slices were redesigned on railed stages of three separate instances at a fanout of 1.2 or less, and four forms were tried. At ss_cold the first stage of that chain rails only from 0.3 V either side of its trip point at 4 V/ns, while a converter within the latch load that keeps the divider's free-running frequency out of the band delivers 0.20 to 0.28 V, and the converter that rails it would take the channel to about 23 mW. Both rows are therefore held as out of reach (doc/failures.rst 8.11 to 8.16), and the built slices are those of the fourth attempt with equal phase nets, which removed 3.4 degrees of systematic error (8.17). signoff/pending lists every open row with its figure and reason.
+The tables come from `signoff run` of both configurations on the final cells, copied by make table. The drawn core passes DRC, LVS and extraction, both of its rows are met at every corner and its three planted faults are caught. On the channel, the typical rows (phase order, duty cycle, power), division, the divider input, the third harmonic, ringing, stability and the model's agreement are met at every corner on the extracted core, every run settles within 0.62% and every device stays below 1.5 V (make runs, 1.497 V worst). The quadrature error under mismatch at ss_cold is missed (6.7 to 43.6 degrees over the 29 of 40 seeds that divide), and 11 of the 40 seeds leave one output a runt. The slices were redesigned on railed stages of three separate instances at a fanout of 1.2 or less, and four forms were tried. At ss_cold the first stage of that chain rails only from 0.3 V either side of its trip point at 4 V/ns, while a converter within the latch load that keeps the divider's free-running frequency out of the band delivers 0.20 to 0.28 V, and the converter that rails it would take the channel to about 23.5 mW. Both rows are therefore held as out of reach (doc/failures.rst 8.11 to 8.16). The built slices are those of the fourth attempt with equal phase nets, which removed 3.4 degrees of systematic error (8.17), and the divider's pairs are split into separate instances, which brings its latch crossings inside their 0.7 degree share (4.18). signoff/pending lists every open row with its figure and reason.
 
 The datasheet is doc/datasheet.rst and the design note, which says what changed from the published 55 nm design and why, is doc/design_note.rst. The design failures are in doc/failures.rst and the review findings, with the runs that cover them, in doc/design_review.rst.
 
