@@ -46,7 +46,7 @@ The table below is the last `signoff run signoff/core.toml`, on the extracted gm
 
 <!-- end of results -->
 
-The tables come from `signoff run` of both configurations on the final cells, copied by make table. The drawn core passes DRC, LVS and extraction, both of its rows are met at every corner and its three planted faults are caught. On the channel, the typical rows (phase order, duty cycle, power), division, the divider input, the third harmonic, ringing, stability and the model's agreement are met at every corner on the extracted core, every run settles within 0.62% and every device stays below 1.5 V (make runs, 1.497 V worst). The quadrature error under mismatch at ss_cold is missed (6.7 to 43.6 degrees over the 29 of 40 seeds that divide), and 11 of the 40 seeds leave one output a runt. The slices were redesigned on railed stages of three separate instances at a fanout of 1.2 or less, and four forms were tried. At ss_cold the first stage of that chain rails only from 0.3 V either side of its trip point at 4 V/ns, while a converter within the latch load that keeps the divider's free-running frequency out of the band delivers 0.20 to 0.28 V, and the converter that rails it would take the channel to about 23.5 mW. Both rows are therefore held as out of reach (doc/failures.rst 8.11 to 8.16). The built slices are those of the fourth attempt with equal phase nets, which removed 3.4 degrees of systematic error (8.17), and the divider's pairs are split into separate instances, which brings its latch crossings inside their 0.7 degree share (4.18). signoff/pending lists every open row with its figure and reason.
+The tables come from `signoff run` of both configurations on the final cells, copied by make table, and a clean-clone run of .ci/run on the same cells gave the same figures in 11 min 52 s on 8 cores. The drawn core passes DRC, LVS and extraction, both of its rows are met at every corner and its three planted faults are caught. On the channel, the typical rows (phase order, duty cycle, power), division, the divider input, the third harmonic, ringing, stability and the model's agreement are met at every corner on the extracted core, every run settles within 0.42% and every device stays below 1.5 V (make runs, 1.496 V worst). The quadrature error under mismatch at ss_cold is missed (6.7 to 43.6 degrees over the 29 of 40 seeds that divide), and 11 of the 40 seeds leave one output a runt. A redesign of the slices on railed stages of three separate instances at a fanout of 1.2 or less was tried in four forms and not kept. At ss_cold the first stage of that chain rails only from 0.3 V either side of its trip point at 4 V/ns, while a converter within the latch load that keeps the divider's free-running frequency out of the band delivers 0.20 to 0.28 V, and the converter that rails it would take the channel to about 23.5 mW. Both rows are therefore held as out of reach (doc/failures.rst 8.11 to 8.16). The built slices are those of the fourth attempt with equal phase nets, which removed 3.4 degrees of systematic error (8.17), and the divider's pairs are split into separate instances, which brings its latch crossings inside their 0.7 degree share (4.18). signoff/pending lists every open row with its figure and reason.
 
 The datasheet is doc/datasheet.rst and the design note, which says what changed from the published 55 nm design and why, is doc/design_note.rst. The design failures are in doc/failures.rst and the review findings, with the runs that cover them, in doc/design_review.rst.
 
