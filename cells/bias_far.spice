@@ -11,12 +11,14 @@ XMF  NB    NB    VSS VSS sg13_lv_nmos w=24u l=0.5u ng=12    ; 12 units at 25 uA,
 XMPS PG    NB    VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4      ; 100 uA
 XMPD PG    PG    VDD VDD sg13_lv_pmos w=16u l=0.3u ng=4     ; 4 um fingers at 25 uA
 
-* divider clock gate, full-size replica of one clock device at its rest current
-* The replica runs at the clock device's own current so VCLK stays stiff while
-* the divider's 10 kohm gate resistors pull on it after the ramp. It keeps the
-* 1 um fingers of the earlier 1/20 replica, which set the clock gates' level.
+* divider clock gate bias
+* The diode runs at about half a latch tail so VCLK stays stiff while the
+* divider's gate resistors pull on it after the ramp. It keeps the 1 um fingers
+* of the earlier 1/20 replica, which set the clock gates' level. It was drawn
+* as the 20 um by 0.2 um clock device before the divider's clock pair became
+* four 6 um instances at L of 0.13 um, and it was kept as it is.
 XMPK VCLK  PG    VDD VDD sg13_lv_pmos w=80u l=0.3u ng=20    ; 500 uA
-XMKR VCLK  VCLK  KR  VSS sg13_lv_nmos w=20u l=0.2u ng=20    ; twenty 1 um fingers, the 20 um clock device
+XMKR VCLK  VCLK  KR  VSS sg13_lv_nmos w=20u l=0.2u ng=20    ; twenty 1 um fingers, sets the clock gates' level
 XRKR KR    VSS   VSS rppd w=8u l=12u b=0                    ; 395 ohm, 0.2 V for the latch tail
 XCKD VCLK  VSS   cap_cmim w=10u l=10u                       ; 150 fF holds the common mode the gate resistors couple in
 

@@ -324,7 +324,11 @@ in the cells.
    at all three frequencies, at 4.9 and 5.3 GHz at ss_cold and at none at
    ss_hot, and it draws 2.31 mW at tt against 2.15 mW
    (``review/divider_floor.sp`` with the slices at nominal,
-   ``review/divider_sense.sp``).
+   ``review/divider_sense.sp``). The VCLK diode in cells/bias_far.spice
+   was drawn as the old 20 um by 0.2 um clock device and was kept, so it
+   no longer replicates the clock pair. Every row of the sign-off run is
+   met with it, and the clock pair's tail headroom under it
+   (``review/divider_clock.sp``) was not run again.
 
 5. Benches
 ----------
