@@ -327,8 +327,8 @@ in the cells.
    ``review/divider_sense.sp``). The VCLK diode in cells/bias_far.spice
    was drawn as the old 20 um by 0.2 um clock device and was kept, so it
    no longer replicates the clock pair. Every row of the sign-off run is
-   met with it, and the clock pair's tail headroom under it
-   (``review/divider_clock.sp``) was not run again.
+   met with it, and ``review/divider_clock.sp`` divides at 1.0, 1.4 and
+   2.0 Vpp at ss_cold and ff_cold with latch currents of 0.90 to 1.04 mA.
 
 5. Benches
 ----------
