@@ -532,49 +532,18 @@ in the cells.
 8. Quadrature error under mismatch
 ----------------------------------
 
-The quadrature error at ss_cold over the 40 seeds is missed after three
-attempts at the CML-to-CMOS conversion in the pulse slices. The divider is
-the same in all three. Each attempt is listed with its run and best figure.
+The quadrature error at ss_cold over the 40 seeds is missed after nine
+attempts at the CML-to-CMOS conversion in the pulse slices. Each attempt's
+record, with its runs and best figure, is a file of doc/attempts/.
 
 8.1 First attempt, self-biased inverters at mid-rail
-   Two AC-coupled self-biased inverters and an inverter per slice, each
-   slice reading one latch output. At 1.08 V in the slow corner the stages
-   gained about 1.3 at 2.4 GHz and never switched, so no seed divided and
-   the error could not be measured (``signoff run``, first cut, 180 degrees
-   printed for every seed). A block run at tt gave 0.7 to 7.0 degrees over
-   8 seeds (4.1).
+   Moved unchanged to doc/attempts/quadrature_1.rst.
 
 8.2 Second attempt, split-bias AC-coupled stages
-   Two AC-coupled stages whose NMOS gate was self-biased from the output
-   through 16 kohm and whose PMOS gate was held at a replica bias (VP) with
-   about 0.15 V of overdrive, then a split-bias phase stage, the NAND2 and
-   the output inverter. The slices switched at every corner. In
-   ``review/divider_mismatch.sp`` at ss_cold every one of the 40 seeds
-   divided, with a sigma of 4.2 to 4.4 degrees per output, 23 of 40 seeds
-   under 4 degrees and a worst of 17.8 degrees (seed 8). Removing the length
-   and width draws by parameter left 2.9 to 3.2 degrees over 26 seeds. Each
-   self-biased stage trips at the mean of its single-ended input, not at the
-   differential crossing, so a 10 mV gate offset moved the phase 0.6 to 1.2
-   degrees a stage, and seed 8 gave 2.7 degrees with the slices' draws
-   alone, 5.1 degrees with the divider's alone and 17.8 with both. In the
-   channel, the 16 kohm self-bias also needed far more than the 8 ns of
-   settling after the supply ramp, and the band runs at ss_hot and ss_cold
-   did not divide (outputs still growing 16 ns after the ramp). A plain
-   inverter after the split-bias stages first left the phase high only 40%
-   to 46% of the cycle at 1.08 V, since its trip point sat above the mean of
-   its input, and was replaced by a split-bias stage.
+   Moved unchanged to doc/attempts/quadrature_2.rst.
 
 8.3 Third attempt, differential mirror-loaded converters
-   A DC-coupled NMOS pair on a mirror tail with a PMOS mirror load compares
-   the two outputs of one latch, followed by three inverters, and the pulse
-   is gated by the next phase and the inverse of the phase after it (4.6 to
-   4.10). The channel divides from the supply ramp at every corner, but
-   under mismatch at ss_cold the phase offsets have a sigma of 7.4 to 8.3
-   degrees, 5 of 40 seeds do not divide and the worst seed reaches 25.2
-   degrees (``review/divider_mismatch.sp``). In the channel's mismatch
-   bench (clean-clone sign-off run) 21 of 40 seeds divide, with 5.7 to
-   29.7 degrees. The converters cross within 2.6 degrees of their latch
-   crossings, and the inverters after them set the error (4.10).
+   Moved unchanged to doc/attempts/quadrature_3.rst.
 
 8.4 Slices after the division fix
    The trip-point changes of 4.12 and 4.14 keep the converter pair and
@@ -724,136 +693,10 @@ the same in all three. Each attempt is listed with its run and best figure.
    these 40 seeds. That would be a new conversion, not a resizing.
 
 8.6 Fourth attempt, feedback resistor around the first inverter
-   The converter pair and its mirror load are kept, and the three inverters
-   after it are replaced by an inverter at L of 0.2 um with about 15 kohm
-   of rppd from its output (Y1) back to Y, a second inverter and the phase
-   driver. The resistor biases the first stage at its own trip point, so
-   the duty cycle of the phase no longer depends on where Y swings against
-   a separate threshold. The pulse gate and the output inverter are
-   unchanged. A first cut with 10 kohm and a P/N of 1.25 in the second
-   inverter divided in the block deck but gave runt pulses in the channel
-   at ss_cold and ss_hot, code 0, edge 0. In the block deck at ss_hot,
-   5.2 GHz its phases were high for 65% to 67% of the cycle (61% to 63% at
-   ss_cold), and the inverse of the phase after rose only to 0.83 V. The
-   final cut (15 kohm, P/N of 1.7) keeps the phases high for 46% to 56% of
-   the cycle there.
-
-   The runs of the final cut are listed below. The channel benches ran
-   through ``signoff sim`` on the extracted core.
-
-   .. list-table::
-      :header-rows: 1
-      :widths: 40 60
-
-      * - Run
-        - Result
-      * - ``review/divider_buffers.sp`` at 1.0 and 1.4 Vpp, tt, ss_cold,
-          ss_hot and ff_cold
-        - divides in all 8, duty cycle 24.45% (ss_hot, 1.4 Vpp) to 26.32%
-          (tt, 1.0 Vpp), slice current 5.02 mA at tt, 1.4 Vpp, against
-          4.91 mA for the third attempt
-      * - ``band``, every corner, code and edge (32 runs)
-        - divides in all 32, ss_cold, code 0, edge 0 included, settling
-          0.59% at worst, device voltage 1.489 V at worst
-      * - ``typical`` at tt
-        - in order, duty cycle 25.81% to 26.88%, 19.36 mW
-      * - ``ring`` at ff_cold, codes 0 to 3
-        - ringing 6.56 to 9.40 mV (8.20 mV at worst before), device
-          voltage 1.496 V at worst (a PMOS of the serializer load),
-          settling 0.015% at worst
-      * - ``review/divider_mismatch.sp`` at ss_cold, seeds 1 to 10, 15 to
-          18 and 28 to 31
-        - all 18 divide, sigma against P0 of 10.0 degrees (P1), 10.6 (P2)
-          and 10.3 (P3), worst 30.5 degrees (seed 9), 15.0 at seed 8, one
-          seed under 4 degrees
-
-   The quadrature error is worse than the third attempt's (6.0 to 8.6
-   degrees over the same seeds, 8.4), and the channel's mismatch bench was
-   run only once the cells were chosen (8.10). A probe of seed 5 shows the
-   latch crossings within 1.6 degrees of quadrature, while the delay from
-   each latch crossing to the rise of its phase spans 259 to 288 degrees
-   over the four slices (251 to 268 degrees for the third attempt on the
-   same seed), and the mean of Y1 differed by up to 94 mV between the
-   slices. With the draws of one group of devices removed at a time, seed 5
-   moved P1 (21.7 degrees) by 14.8 degrees for the converter, 9.6 for the
-   pulse gate with its inverters, 8.9 for the phase driver, 6.5 for the
-   first inverter and 3.6 for the second. In seed 9 (30.5 degrees at P3)
-   the converter's draws moved P3 by 25.7 degrees and those of the pulse
-   gate by 15.6, so no single stage sets the error, but the converter
-   weighs most. A feedback resistor of 10 kohm in place of 15 kohm changed
-   seeds 5 and 9 by under 2 degrees. The cause was not isolated. A
-   candidate is that Y, the pair's own drain, is now held at the first
-   inverter's trip point, so the balance of the converter's two currents
-   depends on that level, and both the converter's draws and the inverter's
-   trip draw act as an offset current that the slow Y1 turns into delay. A
-   converter bench with ideal latch inputs, run before the block deck and
-   not kept, gave a delay sigma of 5.0 ps per slice against 7.3 ps for the
-   third attempt over 24 seeds and did not show this.
-
-   Three other forms were tried in that converter bench and in the block
-   deck and dropped. A pair with two PMOS mirrors and an NMOS mirror,
-   pushing and pulling one output, lost its steering at 1.08 V: the PMOS
-   diode nodes sit below the inputs by more than an NMOS threshold, so the
-   on device of the pair runs in triode, the pair steers its tail only
-   about 2:1, and the output was a triangle of 0.2 to 1.0 V at tt. Under
-   mismatch at ss_cold its high-impedance output did not switch in half or
-   more of the seeds for each of three sizings. The same mirrors on two
-   common-source devices without a tail gave a sine of 0.3 to 0.97 V at tt,
-   lagging the input by about 90 degrees. A coupling capacitor of about
-   100 fF between Y and the self-biased inverter, with Y tied to the diode
-   node by 6 or 12 kohm, lost gain, and at ss_hot, 5.2 GHz the phases were
-   high for only 22% to 37% of the cycle.
-
-   The fourth attempt is now the slice in cells/pulse_buffer.spice, since
-   it is the first to divide in all 32 band runs. Its quadrature error
-   under mismatch is worse, and the mismatch rows stay open. A fifth form,
-   which reads the latch crossing without a balance of currents, followed
-   (8.7).
+   Moved unchanged to doc/attempts/quadrature_4.rst.
 
 8.7 Fifth attempt, resistor-loaded predriver and AC-coupled first stage
-   The fifth form reads the latch crossing with a pair whose levels are set
-   by resistors and not by a balance of currents, and removes the trip
-   point of the first inverter from the timing by AC coupling. Each slice
-   took its latch pair into an NMOS pair of 8 um by 0.2 um (four fingers)
-   on a 350 uA mirror tail with 3 kohm rppd loads. The output on the IN
-   side was coupled through a 150 fF cap_cmim into an inverter (2 x 1.5 um
-   NMOS, 2 x 3.5 um PMOS, L of 0.13 um) held at its own trip point by
-   20 kohm of rppd from its output, followed by a second inverter of the
-   same P/N, the phase driver and the unchanged pulse gate. The runs were
-   ``review/divider_floor.sp`` at ss_cold with this slice in place of
-   cells/pulse_buffer.spice. The slice was not kept, so only its netlist
-   lines above describe it.
-
-   Three cuts failed before the last one divided. With a single inverter
-   after the coupled stage, the phases swung only 0.18 to 0.89 V at
-   ss_cold and no seed divided. A pair of 5 um with 2 kohm loads left the
-   coupled node at 0.32 to 0.79 V, since the pair did not steer its whole
-   tail from a 0.43 V latch swing, and the first inverter, biased at its
-   trip point with both devices near threshold at 1.08 V and -20 C, gained
-   only about 1.4 at 2.4 GHz. A second inverter at the P/N of 1.7 of the
-   fourth attempt held the phases high for 64% to 82% of the cycle,
-   because its trip point sat below the centre of the first inverter's
-   unrailed output. With the same P/N in every stage the phases were high
-   for 42% to 58%.
-
-   The last cut divides in seeds 1 to 8, with latch sigmas of 0.77 to 1.06
-   degrees but output sigmas against P0 of 7.3 degrees (P1), 14.5 (P2) and
-   13.8 (P3), a worst of 25.6 degrees (seed 6) and one seed within 4
-   degrees. The slices draw 6.84 mW at tt without mismatch, 0.95 mW more
-   than the fourth attempt, which would take the channel over 20 mW. In
-   seed 6 the predriver, the coupled node and the first inverter's output
-   of the four slices overlay within a few millivolts, and the delay from
-   the latch crossing to the first inverter's output spans 120.1 to 122.6
-   ps over the four slices, while the second inverter and the phase driver
-   take 166.0 to 186.2 ps. Every node from the predriver to the phase is a
-   sine rather than a switched level, and the phase of slice 0 reached
-   only 0.93 V. With the slices' devices at nominal, the same seed gives
-   1.0, -2.9 and -0.4 degrees. In seed 1 of the cut with the 5 um pair,
-   the low level of a phase rose from 0.05 to 0.12 V between 5 and 25 ns,
-   while the phases of the last cut hold their duty cycle within 0.01 of
-   the cycle from 5 to 25 ns in the same seed. The front end thus reads
-   the latch crossing as intended, and the error comes from the CMOS
-   stages after it (8.8).
+   Moved unchanged to doc/attempts/quadrature_5.rst.
 
 8.8 Speed of the CMOS stages at the slow corners
    ``review/inverter_fo4.sp`` times a fanout-of-four stage of the phase
@@ -991,73 +834,16 @@ the same in all three. Each attempt is listed with its run and best figure.
    the current there.
 
 8.12 Sixth attempt, centred converter into the phase driver
-   Three CMOS stages, the converter driving the phase driver directly
-   (pair of three 2 um instances at L of 0.13 um a side, mirror at L of
-   0.13 um, then 0.25 um). With a centring resistor of 0.8 to 1.3 kohm and
-   16 to 20 tail units, Y swings 0.22 to 0.72 V at ss_cold and the phase
-   driver, at a P/N of 2, keeps the phase above 0.5 V, so nothing
-   divides. With the phase driver at a P/N of 1 (three 3 um NMOS
-   and PMOS), 1.9 kohm and 20 units, the phase swings 0.06 to 0.98 V and
-   the channel divides at ss_cold, ss_hot and tt without mismatch, but its
-   phase driver then runs at a fanout of 1.36. Over seeds 1 to 10 only 6
-   divide, with sigmas against P0 of 7.9, 12.7 and 8.2 degrees and a worst
-   of 24.5 degrees. Widened to a fanout of 1.2 (three instances of 3.8 um
-   each way, pair of 2.7 um instances, AFTER inverter of 1.5 um and
-   2.55 um instances), the phase reaches only 0.10 to 0.93 V, 8 of 10 seeds
-   divide and the sigmas are 20.7, 15.5 and 18.5 degrees (worst 44.0). In
-   seed 3 the four Y waveforms agree within 12 mV in mean and 0.02 V in
-   their extremes, while the phase's low level spreads from 0.07 to
-   0.19 V and the delay from Y to the phase from 73 to 97 ps. The phase
-   driver's slow and unrailed edge, not the converter, sets the spread.
-   The four slices draw 5.67 to 5.93 mW at tt in the deck.
+   Moved unchanged to doc/attempts/quadrature_6.rst.
 
 8.13 Seventh attempt, centred converter into a first stage
-   Four CMOS stages sized to the chain of 8.11 (pair of today's area,
-   first stage of three 1.8 um NMOS and 3.6 um PMOS instances, phase
-   driver of 2.15 um and 4.3 um, AFTER inverter of 0.85 um and 1.7 um,
-   NAND2 of three 4 um instances in each stack device, output driver of
-   2.2 um and 4.8 um). Y swings 0.20 V either side of VREF with 3 kohm and
-   10 units, 0.24 V with 2.3 kohm and 14 units and 0.28 V (a triangle)
-   with 5.5 kohm and 14 units. The first stage's output then spans 0.37 to
-   1.10 V at best, its low never within 10% of the rail, and the channel
-   does not divide at ss_cold in any of these, while it divides at tt
-   (5.17 mW in the slices) and at ss_hot with the first two. With a pair
-   of 2 um instances at L of 0.13 um, a first stage at a P/N of 1 and
-   3.7 kohm the channel divides at ss_cold without mismatch, but none of
-   seeds 1 to 10 divides: each first stage sits in its linear range, and
-   its draws move its output's levels by more than the phase driver's
-   margin (the four phases peak at 0.37 to 0.93 V in seed 1).
+   Moved unchanged to doc/attempts/quadrature_7.rst.
 
 8.14 Eighth attempt, slewing converter
-   The centring resistor is left out, so the mirror output slews the
-   first stage's input rail to rail at its full current, as in the third
-   and fourth attempts but into a chain of four stages of three instances
-   each (pair of three 2 um instances at L of 0.13 um, 14 units). Without mismatch it divides
-   at every corner, Y running 0.18 to 0.83 V as a triangle. With the
-   slices' draws only 1 of seeds 1 to 8 divides. Nothing holds the mean of
-   the mirror output, so the mismatch of the mirror and of the pair shifts
-   Y against the trip point until it clips, and the phases move by tens of
-   degrees. A three-stage form of the same converter divided in 3 of 8.
+   Moved unchanged to doc/attempts/quadrature_8.rst.
 
 8.15 Converter pair of twice the latch load
-   To see what the railed chain needs, the converter pair was doubled
-   (three 2.67 um by 0.2 um instances a side, 52.7 fF on each latch
-   output in ``review/converter_drive.sp``, 2.9 times the 18.1 fF allowed)
-   with 28 tail units (556 uA at ss_cold held steered), 2.1 kohm of
-   centring, the chain of 8.13 with an AFTER inverter of 1.2 um and
-   2.4 um instances and an AB pull-up of three 2.5 um instances. Y then swings 0.35 V either side of VREF, and the first
-   stage, the phase, AB, Z and the outputs all come within 10% of both
-   rails at ss_cold. All of seeds 1 to 12 divide (the divider at nominal,
-   its latch load left as it is), with sigmas against P0 of 8.5, 5.1 and
-   8.4 degrees and a worst of 21.6 degrees. Over the 48 slices of those
-   seeds the delay from the latch crossing to Y's crossing of VREF has a
-   sigma of 1.22 ps, the first stage and phase driver together 4.85 ps
-   (mean 157 ps), the NAND2 2.39 ps and the output driver 0.70 ps. The
-   first stage's input crosses its trip point at 3 to 4 V/ns, so the
-   stage works at a small overdrive for tens of picoseconds and its delay
-   follows each threshold draw. The slices draw 7.84 mW at tt in the deck,
-   against 6.23 mW for today's in the channel (``make power``), and the
-   divider at ss_hot no longer divides under the heavier latch load.
+   Moved unchanged to doc/attempts/quadrature_9.rst.
 
 8.16 Bound on the phase-path plan
    The phase-path rules fix the converter's load from the serializer
