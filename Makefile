@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
-CHANNEL := $(filter-out %.limits.toml,$(CONFIGS))
+CHANNEL := $(filter-out %.limits.toml %.cells.toml,$(CONFIGS))
 
 .PHONY: sim bias-plot curves mismatch-plot floor rising-path power model yield test pytest signoff runs review table layout extract pictures clean
 

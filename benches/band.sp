@@ -27,10 +27,10 @@ VB0   B0 0 PWL(0 0 {ramp} {vdd*(code-2*floor(code/2))})
 * channel
 XSRC INP INN clock_source fin={fin}
 XDUT INP INN B1 B0 IBIAS P0 P1 P2 P3 VDD 0 katydid_quad
-XL0  P0 VDD 0 serializer_load
-XL1  P1 VDD 0 serializer_load
-XL2  P2 VDD 0 serializer_load
-XL3  P3 VDD 0 serializer_load
+XL0  P0 VDD 0 serializer_load_gated
+XL1  P1 VDD 0 serializer_load_gated
+XL2  P2 VDD 0 serializer_load_gated
+XL3  P3 VDD 0 serializer_load_gated
 
 * symmetry breaker, stands in for noise in the divider
 IKICK 0 XDUT.IP PULSE(0 20u 1.5n 20p 20p 100p 1)
@@ -39,7 +39,7 @@ IKICK 0 XDUT.IP PULSE(0 20u 1.5n 20p 20p 100p 1)
 set num_threads=1
 listing e > flat.txt
 tran 4p $&tstop_cs 0 4p
-write waves.raw v(p0) v(p1) v(p2) v(p3) v(xdut.tankp) v(xdut.tankn) v(vdd) i(vdd)
+write waves.raw v(p0) v(p1) v(p2) v(p3) v(xl0.g) v(xl1.g) v(xl2.g) v(xl3.g) v(xdut.tankp) v(xdut.tankn) v(vdd) i(vdd)
 linearize
 write stress.raw
 echo "fin_hz $&fin_cs" > params.txt

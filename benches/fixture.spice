@@ -19,3 +19,12 @@ RN  SN N 50
 XG  NC Y VDD VDD VSS sg13g2_nand2_2 m=4
 CW  Y VSS 20f
 .ends
+
+* The same load, with each NAND driving one serializer gate, whose output G
+* shows whether the NAND switched
+.subckt serializer_load_gated Y VDD VSS
+XG  NG Y  VDD VDD VSS sg13g2_nand2_2 m=4
+XF  G  NG VDD VSS sg13g2_inv_1 m=4
+CG  G  VSS 15f                                ; four sg13g2_inv_1 inputs (2.9 fF each) and 1 fF of wire each
+CW  Y VSS 20f
+.ends

@@ -127,7 +127,18 @@ passives), ss_hot (1.08 V, 105 C, wcs passives) and ff_cold (1.32 V, -20 C,
 bcs passives). A mismatch seed that does not divide prints a
 quadrature error of 180 degrees, which the Typ and Max columns include.
 Every figure comes from transistors on the netlist named in the last
-column, except the two model rows.
+column, except the two model rows. The crossing_division row comes from
+``signoff run signoff/crossings.toml`` at ss, 1.08 V with bcs passives
+(ss_hot_bcs at 105 C and ss_cold_bcs at -20 C).
+
+The channel does not divide at ss, 1.08 V, 105 C with bcs passives, at
+any band edge. At ss, 1.08 V, -20 C with bcs passives the outputs divide,
+but the gate behind a serializer NAND misses pulses at codes 0 and 1 and
+at code 2 edge 0, so the serializer does not receive a divided clock
+there. At the four corners the outputs divide at every band edge, and that
+gate misses pulses at ss_cold code 0 edge 0 and code 1 edge 0 and at
+ss_hot code 0 edge 0, where the pulses are 20% to 21% of the cycle
+(doc/failures.rst 4.19).
 
 .. characteristics: written by make table
 
@@ -255,6 +266,14 @@ column, except the two model rows.
      - ps
      - at most 3 ps
      - extracted core, other cells schematic
+   * - crossing_division
+     - ss, 1.08 V, bcs passives, -20 C and 105 C, both band edges of every code
+     - ..
+     - 3 of 16 runs
+     - ..
+     - ..
+     - at least 1
+     - extracted core, other cells schematic
    * - drive_input
      - four corners, both band edges of codes 0 and 3
      - 0.9965
@@ -367,10 +386,11 @@ ringing within 0.1%, 0.02 degrees and 0.1% of gear integration at 2 ps and
      - tt, 4.8 GHz, code 2, 5 ns from the operating point, then 20
        output cycles
    * - band
-     - channel, benches/band.sp
+     - channel and crossings, benches/band.sp
      - every corner, fin = 5.2 GHz - 0.15 GHz x (code + edge) at codes 0
        to 3 and edges 0 and 1, from a 1 ns supply ramp, 8 ns of settling,
-       then 20 output cycles
+       then 20 output cycles, each serializer NAND driving one
+       sg13g2_inv_1 with 3.9 fF of load
    * - ring
      - channel, benches/ring.sp
      - every corner and code, input at the band center for 5 ns and 8
@@ -501,6 +521,12 @@ simulated, and the row's status.
      - 1
      - extracted core, other cells schematic
      - stretch, missed
+   * - crossing_division
+     - signoff/crossings.toml
+     - ss_cold_bcs, ss_hot_bcs
+     - 16
+     - extracted core, other cells schematic
+     - missed, listed in signoff/pending
    * - drive_input
      - signoff/core.toml
      - ff_cold, ss_cold, ss_hot, tt

@@ -274,6 +274,12 @@ simulated, and the row's status.
      - 1
      - extracted core, other cells schematic
      - stretch, missed
+   * - crossing_division
+     - signoff/crossings.toml
+     - ss_cold_bcs, ss_hot_bcs
+     - 16
+     - extracted core, other cells schematic
+     - missed, listed in signoff/pending
    * - drive_input
      - signoff/core.toml
      - ff_cold, ss_cold, ss_hot, tt

@@ -330,6 +330,78 @@ in the cells.
    met with it, and ``review/divider_clock.sp`` divides at 1.0, 1.4 and
    2.0 Vpp at ss_cold and ff_cold with latch currents of 0.90 to 1.04 mA.
 
+4.19 Divider and slices at ss, 1.08 V with bcs passives
+   The channel's band bench at ss, 1.08 V with bcs rppd, cap_cmim and HBT
+   (``signoff run signoff/crossings.toml``, every code and band edge)
+   divides at no band edge at 105 C (ss_hot_bcs). The latch tail is
+   mirrored from the fixed reference, so its swing follows the rppd loads,
+   and at code 0, edge 0 bcs rppd take the master latch from 0.70 Vpp
+   (ss_hot) to 0.52 Vpp. The phases then stay between 0.62 V and 1.12 V
+   and never switch. At -20 C (ss_cold_bcs) every output divides, but at
+   codes 0 and 1 and code 2 edge 0 the pulses are 17% to 21% of the cycle
+   and the gate behind a serializer NAND misses them. The slices'
+   feedback resistor (XRF) is rppd too, and with bcs the phase is high
+   only 41% of the cycle.
+
+   The pulse gate starts a pulse as NEXT rises only if AB has risen, and
+   ends it as AB falls only if NEXT is still high, so the phase must be
+   high between 90 degrees plus the AFTER inverter's fall and 270 degrees
+   less its rise. At the slow corners those delays are 55 to 75 degrees,
+   which leaves about 43% to 58% of the cycle.
+
+   Four changes were tried with the band bench at the crossings and the
+   four corners (the candidate cell in place of the built one, extracted
+   core) and not kept. The cells are unchanged.
+
+   1. Divider loads of 9.29 um (the wcs resistance at bcs) and 9.9 um
+      instead of 7.6 um. With 9.9 um every output divides at all 16
+      crossing band edges, and the serializer gate misses only at
+      ss_hot_bcs code 0 edge 0 and ss_cold_bcs code 0 (both edges) and
+      code 1 edge 0. The typical duty is 26.37% at 19.57 mW and the
+      four corners divide, but the ring bench gives 30.7 to 55.5 mV at
+      ff_cold and 28.2 to 80.0 mV over the four corners against the
+      20 mV of the ringing and stability rows (at most 8.6 mV and
+      13.5 mV with 7.6 um). With the clock stopped the divider free-runs
+      slower and with a larger swing, and more of it lands on the tank.
+      With 9.29 um ss_hot_bcs still fails at code 0 edge 0 and code 3
+      edge 1.
+   2. Latch tails of 48, 52 and 56 mirror units instead of 44. At
+      ss_hot_bcs, code 0, edge 0 the latch swings 0.58, 0.63 and 0.67 Vpp,
+      the phases miss one to three edges of 20 and the outputs do not
+      divide. At ss_cold_bcs, code 1, edge 0 the pulses are 12.0%, 13.6%
+      and 16.6% of the cycle. Four more units in each latch cost
+      0.24 mW at tt, where 0.44 mW remains under the 20 mW limit.
+   3. XRF of 35.4 um (its wcs resistance at bcs) instead of 29 um. The
+      serializer misses at ss_cold_bcs fall from five band edges to two
+      (code 0 edge 0 and code 1 edge 0), but ss_hot_bcs still divides at
+      none, and at ss_hot, code 0, edge 0 the pulses narrow from 21% to
+      17% of the cycle, since the longer resistor raises the phase duty
+      at 105 C.
+   4. A faster pulse gate, with 9.29 um divider loads and XRF of
+      35.4 um: NAND2 devices of 3 um (NEXT) and 5 um (AB) a finger,
+      output PMOS of 5.5 um a finger and AFTER-inverter PMOS of 4 um. At
+      ss_cold, ss_hot and ss_cold_bcs the pulses are 26.9% to 29.3% of
+      the cycle and every serializer gate switches, but the typical duty
+      is 29.30% against the 27% limit, and ss_hot_bcs, code 0, edge 0
+      still does not divide with the phase high 61% of the cycle. Every
+      sizing lever tried (NAND2 devices, AB pull-up, output devices,
+      AFTER inverter, a 4 um by 1.2 um rppd in the output PMOS source)
+      moves the slow-corner duty 1.4 to 2.7 times as far as the typical
+      one, since the NAND2's stacked pull-down slows most at the slow
+      corners. Pulled back to 26.6% at tt, ss_cold_bcs, code 0, edge 0
+      has 23.3% pulses and its serializer gate peaks at 0.48 V.
+
+   A latch tail that follows the inverse of the rppd resistance would hold
+   the swing at every resistor corner without the slower free-running
+   loop of attempt 1. It needs a reference that the mirror from the bench
+   current does not give. A Vgs difference over an rppd (a Widlar
+   mirror) follows mobility as well. By the square law, with mobility
+   going as the -1.5 power of temperature, it gives about 19% more
+   current at 105 C and 12% less at -20 C than at 27 C, which would take
+   from ss_cold what it gives ss_hot_bcs. This estimate was not
+   simulated, and the circuit was not built. The crossing row stays
+   listed in signoff/pending with the figures of the last sign-off run.
+
 5. Benches
 ----------
 
@@ -383,6 +455,16 @@ in the cells.
    seeds at 42.5 to 47.1 degrees of the clean-clone run looked like
    40 degrees. The axis now ends above the largest error of a dividing
    seed, and a seed that does not divide is drawn gray at full height.
+
+5.8 Division counted pulses that the serializer misses
+   The band bench counted an output's crossings of VDD/2 into a NAND2
+   whose output drove nothing, so at ss_cold_bcs it counted pulses of 17%
+   to 18% of the cycle, peaking at 0.87 V, that no serializer gate follows.
+   The band bench now loads each output with serializer_load_gated, whose
+   NANDs each drive one sg13g2_inv_1 with a fanout-of-one load, and prints
+   serializer_divides, which also needs that gate to rise once within half
+   a period of every output rise. The crossing row holds it. An unloaded
+   inv_1 rang to 1.52 V at ff_cold, so the gate carries 3.9 fF of load.
 
 6. Far end and bias, second cut
 -------------------------------

@@ -12,6 +12,7 @@ import sys
 import numpy as np
 
 OUTPUTS      = ("v(p0)", "v(p1)", "v(p2)", "v(p3)")
+GATES        = ("v(xl0.g)", "v(xl1.g)", "v(xl2.g)", "v(xl3.g)")
 TANK         = ("v(xdut.tankp)", "v(xdut.tankn)")
 CORE_TANK    = ("v(tankp)", "v(tankn)")
 LATCH        = ("v(xdut.ip)", "v(xdut.in)")
@@ -229,12 +230,12 @@ def window_cycles(params):
     return int(cycles)
 
 
-def output_edges(waves, params, cycles=OUT_CYCLES):
+def output_edges(waves, params, cycles=OUT_CYCLES, names=OUTPUTS):
     level = need(params, "vdd") / 2
     start, stop, period = output_window(params, cycles)
     check_covered(waves.time, start, stop)
-    rises = [rising_edges(waves.time, waves.vector(name), level) for name in OUTPUTS]
-    falls = [falling_edges(waves.time, waves.vector(name), level) for name in OUTPUTS]
+    rises = [rising_edges(waves.time, waves.vector(name), level) for name in names]
+    falls = [falling_edges(waves.time, waves.vector(name), level) for name in names]
     return rises, falls, start, stop, period
 
 
@@ -296,6 +297,25 @@ def divides(rises, start, stop, period, cycles=OUT_CYCLES):
     return int(rise_counts_ok(rises, start, stop, cycles)
                and all(periods_ok(edges, start, stop, period) for edges in rises)
                and rises_in_order(rises, start, stop))
+
+
+def gates_follow(rises, gate_rises, start, stop, period):
+    """1 when every output rise in the window is followed, within half a period, by
+    exactly one rise of the gate behind it, and that gate rises at no other time.
+
+    Rises in the last half period are left out, since their gate may switch after
+    the run has stopped.
+    """
+    for up, gate in zip(rises, gate_rises):
+        up = within(up, start, stop - period / 2)
+        if len(up) < 2:
+            return 0
+        gate = within(gate, up[0], up[-1] + period / 2)
+        if len(gate) != len(up):
+            return 0
+        if any(len(within(gate, edge, edge + period / 2)) != 1 for edge in up):
+            return 0
+    return 1
 
 
 def wrap_degrees(angle):
@@ -463,8 +483,14 @@ def band(folder, notes):
     waves = read_raw(folder / "waves.raw")
     rises, _, start, stop, period = output_edges(waves, params)
     tank = divider_input(waves)
+
+    # the serializer's division also needs the gate behind each NAND to switch on every pulse
+    division = divides(rises, start, stop, period)
+    followers = output_edges(waves, params, names=GATES)[0]
+    serializer = division and gates_follow(rises, followers, start, stop, period)
     return [
-        ("divides", divides(rises, start, stop, period)),
+        ("divides", division),
+        ("serializer_divides", int(serializer)),
         ("input_vpp", peak_to_peak(waves.time, tank, *input_window(params))),
         ("hd3_dbc", hd3_dbc(waves.time, tank, need(params, "fin_hz"), stop=stop)),
         ("settle_pct", settle_pct(waves.time, tank, start, stop)),

@@ -25,6 +25,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "channel.limits.toml"
+CROSSING_CONFIG = ROOT / "signoff" / "crossings.toml"
 
 FIGURE = re.compile(r"^[A-Za-z_]\w* = \S+$")
 LEAF_INCLUDE = re.compile(r"^\.include \$ROOT/cells/(?!katydid_quad\.spice)\S+\n", re.MULTILINE)
@@ -37,11 +38,11 @@ KIT_DRAWN = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos",
 DRAWN = ("gm_driver", "tank_core")
 EXTRACTED = ROOT / "build" / "extracted"
 
-# Crossings outside the locked corners, run once by hand
+# Crossings outside the locked corners, run once by hand; the two slow ones
+# with bcs passives are the corners of signoff/crossings.toml
 CROSSINGS = {
     "ff_hot_lowv":   {"process": "ff", "vdd": 1.08, "temp": 105, "res": "bcs", "cap": "bcs"},
     "ss_cold_highv": {"process": "ss", "vdd": 1.32, "temp": -20, "res": "wcs", "cap": "wcs"},
-    "ss_bcs":        {"process": "ss", "vdd": 1.08, "temp": -20, "res": "bcs", "cap": "bcs"},
     "ff_wcs":        {"process": "ff", "vdd": 1.32, "temp": -20, "res": "wcs", "cap": "wcs"},
 }
 
@@ -57,8 +58,10 @@ def kit_root():
 
 
 def corners():
-    table = tomllib.loads(LIMITS.read_text())
-    found = {c["name"]: c for c in table["corner"]}
+    found = {}
+    for config in (LIMITS, CROSSING_CONFIG):
+        table = tomllib.loads(config.read_text())
+        found.update({c["name"]: c for c in table["corner"]})
     found.update(CROSSINGS)
     return found
 

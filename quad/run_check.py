@@ -26,13 +26,13 @@ class RunError(Exception):
 # figure: benches of each configuration, bound, and the test it must pass
 FIGURES = {
     "stress_v": {
-        "benches": {"channel": ("typical", "band", "ring")},
+        "benches": {"channel": ("typical", "band", "ring"), "crossings": ("band",)},
         "bound": "below 1.5 V",
         "holds": lambda value: value < 1.5,
     },
     "settle_pct": {
         "benches": {"channel": ("typical", "band", "ring", "mismatch", "ripple"),
-                    "core": ("delivery",)},
+                    "crossings": ("band",), "core": ("delivery",)},
         "bound": "within 1%",
         "holds": lambda value: abs(value) <= 1.0,
     },

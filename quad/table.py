@@ -20,11 +20,12 @@ ROWS_RUN_MARKS = (".. rows run: written by make table", ".. end of rows run")
 # configuration, file prefix in spec/, and what its netlists are
 CONFIGS = (
     ("channel", "", "the extracted gm_driver and tank_core with the schematics of the other cells"),
+    ("crossings", "crossings_", "the extracted gm_driver and tank_core with the schematics of the other cells"),
     ("core", "core_", "the extracted gm_driver and tank_core"),
 )
 
 # rows that are 1 when the function works, shown as a count of runs
-FLAGS = {"phase_order", "division", "mismatch_division"}
+FLAGS = {"phase_order", "division", "mismatch_division", "crossing_division"}
 
 # conditions of each row, as the datasheet states them
 CONDITIONS = {
@@ -42,6 +43,7 @@ CONDITIONS = {
     "model_amplitude": "four corners, 4.8 GHz, code 2",
     "jitter": "four corners, 10 kHz to 10 MHz, an estimate from .noise",
     "supply_ripple": "tt, 50 mVpp at 50 MHz on VDD",
+    "crossing_division": "ss, 1.08 V, bcs passives, -20 C and 105 C, both band edges of every code",
     "drive_input": "four corners, both band edges of codes 0 and 3",
     "tank_ringing": "four corners, every code, 10 ns to 12 ns after a 100 mV kick",
 }
@@ -49,6 +51,7 @@ CONDITIONS = {
 # where each row's figure comes from
 SOURCES = {
     "channel": "extracted core, other cells schematic",
+    "crossings": "extracted core, other cells schematic",
     "core": "extracted core, divider schematic",
 }
 MODEL_ROWS = {"model_amplitude": "model against the extracted core", "jitter": "model, .noise estimate"}
@@ -98,6 +101,16 @@ def read_limits(path):
     with pathlib.Path(path).open("rb") as handle:
         limits = tomllib.load(handle)
     return limits.get("spec", [])
+
+
+def config_specs(root, config):
+    """Rows of a configuration: those of its locked limits file, if it has one, then its own."""
+    folder = pathlib.Path(root) / "signoff"
+    own = folder / f"{config}.toml"
+    locked = folder / f"{config}.limits.toml"
+    if not own.is_file() and not locked.is_file():
+        raise TableError(f"signoff/{config}.toml is missing")
+    return (read_limits(locked) if locked.is_file() else []) + (read_limits(own) if own.is_file() else [])
 
 
 # ------------------------------------------------------------------------------
@@ -199,7 +212,7 @@ def gather(build, root):
         run = build / config
         values = read_values(run / "spec" / "values.csv")
         items = read_items(run / "report.json")
-        for spec in read_limits(root / "signoff" / f"{config}.limits.toml"):
+        for spec in config_specs(root, config):
             name = spec["name"]
             stretch = bool(spec.get("stretch"))
             found = values.get(name, [])
@@ -259,7 +272,7 @@ def main(build=BUILD, root=ROOT):
             (root / "spec").mkdir(exist_ok=True)
             (root / "spec" / f"{prefix}table.md").write_text(f"{note}\n\n{body}\n")
             (root / "spec" / f"{prefix}values.csv").write_text(values.read_text())
-            specs = read_limits(root / "signoff" / f"{config}.limits.toml")
+            specs = config_specs(root, config)
             sections.append(f"The table below is the last `signoff run signoff/{config}.toml`, on {netlists}, "
                             f"from spec/{prefix}table.md with the netlist of each row added.\n\n"
                             f"{with_netlists(body, specs, config)}\n")

@@ -90,6 +90,11 @@ def four_phases(t, duties=(25, 25, 25, 25), shifts=(0, 0, 0, 0), period=T_OUT):
             for k in range(4)}
 
 
+def gates(t, delay=30 * PS):
+    """Serializer gate outputs, each following its output pulse."""
+    return {f"v(xl{k}.g)": pulses(t, T_OUT * (0.1 + k / 4) + delay, 25) for k in range(4)}
+
+
 def degrees(angle):
     return angle / 360 * T_OUT
 
@@ -158,7 +163,7 @@ def stress_case(t, stressed_first=False):
 
 def channel_folder(folder, duties=(25, 25, 25, 25), shifts=(0, 0, 0, 0), cycles=20, **changes):
     t = time_grid()
-    vectors = {"time": t, **four_phases(t, duties, shifts), **tank(t),
+    vectors = {"time": t, **four_phases(t, duties, shifts), **gates(t), **tank(t),
                "v(vdd)": np.full_like(t, VDD), "i(vdd)": np.full_like(t, -10e-3),
                "v(xdut.ip)": 0.85 + 0.2 * np.sin(2 * math.pi * FIN / 2 * t) + 0.003,
                "v(xdut.in)": 0.85 - 0.2 * np.sin(2 * math.pi * FIN / 2 * t)}
@@ -537,10 +542,59 @@ def test_cli_typical(tmp_path, duties):
 
 def test_cli_band(tmp_path):
     figures = printed(run_cli("band", channel_folder(tmp_path)))
-    assert list(figures) == ["divides", "input_vpp", "hd3_dbc", "settle_pct", "stress_v"]
+    assert list(figures) == ["divides", "serializer_divides", "input_vpp", "hd3_dbc", "settle_pct",
+                             "stress_v"]
     assert figures["divides"] == 1
+    assert figures["serializer_divides"] == 1
     assert figures["hd3_dbc"] == pytest.approx(-40.0, abs=0.02)
     assert abs(figures["settle_pct"]) < 0.05
+
+
+GATE_MISSES = {
+    "gate misses a pulse": lambda t: drop_pulse(t, gates(t)["v(xl2.g)"], T_OUT * 22.65),
+    "gate stuck high":     lambda t: np.full_like(t, VDD),
+    "gate stuck low":      lambda t: np.zeros_like(t),
+}
+
+
+@pytest.mark.parametrize("miss", GATE_MISSES)
+def test_cli_band_needs_every_serializer_gate(tmp_path, miss):
+    figures = printed(run_cli("band", channel_folder(tmp_path, **{"v(xl2.g)": GATE_MISSES[miss]})))
+    assert figures["serializer_divides"] == 0
+    assert figures["divides"] == 1
+
+
+@pytest.mark.parametrize("delay, expected", [(0.05, 1), (0.45, 1), (0.55, 0), (-0.05, 0)])
+def test_gates_follow_within_half_a_period(delay, expected):
+    t = time_grid()
+    vectors = {**four_phases(t), **gates(t, delay * T_OUT)}
+    rises, _, start, stop, period = edges_of(t, vectors)
+    followers = measure.output_edges(in_memory(t, vectors), {"fin_hz": FIN, "vdd": VDD, "t_stop": T_STOP},
+                                     names=measure.GATES)[0]
+    assert measure.gates_follow(rises, followers, start, stop, period) == expected
+
+
+def test_gates_follow_rejects_a_second_switch():
+    t = time_grid()
+    twice = gates(t)["v(xl1.g)"] + pulses(t, T_OUT * 0.75, 10)
+    vectors = {**four_phases(t), **gates(t), "v(xl1.g)": np.minimum(twice, VDD)}
+    rises, _, start, stop, period = edges_of(t, vectors)
+    followers = measure.output_edges(in_memory(t, vectors), {"fin_hz": FIN, "vdd": VDD, "t_stop": T_STOP},
+                                     names=measure.GATES)[0]
+    assert measure.gates_follow(rises, followers, start, stop, period) == 0
+
+
+def test_cli_band_gate_cannot_stand_in_for_its_output(tmp_path):
+    runt_output = lambda t: drop_pulse(t, four_phases(t)["v(p1)"], T_OUT * 22.35)
+    figures = printed(run_cli("band", channel_folder(tmp_path, **{"v(p1)": runt_output})))
+    assert figures["divides"] == 0
+    assert figures["serializer_divides"] == 0
+
+
+def test_cli_band_without_gate_vectors_fails(tmp_path):
+    result = run_cli("band", channel_folder(tmp_path, **{"v(xl3.g)": None}))
+    assert result.returncode != 0
+    assert "xl3.g" in result.stderr
 
 
 def ring_case(t, t_run, t_kick):

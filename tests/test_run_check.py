@@ -6,7 +6,8 @@ import pytest
 
 from quad import run_check
 
-BENCHES = {"channel": ("typical", "band", "ring", "mismatch", "ripple"), "core": ("delivery",)}
+BENCHES = {"channel": ("typical", "band", "ring", "mismatch", "ripple"), "crossings": ("band",),
+           "core": ("delivery",)}
 
 
 def make_runs(root, stress=(1.2,), settle=(0.1,)):
@@ -32,14 +33,14 @@ def pending(root, text):
 def test_over_rating_fails_in_either_order(tmp_path, values, capsys):
     runs = make_runs(tmp_path / "runs", stress=values)
     assert run_check.main(runs, pending(tmp_path, "model  not built\n"), True) == 1
-    assert "stress_v over 6 runs, worst 1.6" in capsys.readouterr().out
+    assert "stress_v over 8 runs, worst 1.6" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("values", [(0.2, -1.5), (-1.5, 0.2), (1.5, 0.2)])
 def test_unsettled_run_fails_either_sign_and_order(tmp_path, values, capsys):
     runs = make_runs(tmp_path / "runs", settle=values)
     assert run_check.main(runs, pending(tmp_path, ""), True) == 1
-    assert "settle_pct not within 1% in 6 runs" in capsys.readouterr().out
+    assert "settle_pct not within 1% in 7 runs" in capsys.readouterr().out
 
 
 def test_within_bounds_passes(tmp_path):
@@ -54,6 +55,15 @@ def test_listed_miss_passes_only_its_own_figure(tmp_path, figure, capsys):
     assert "listed miss" in capsys.readouterr().out
     both = pending(tmp_path, "stress_v  1.75 V\nsettle_pct  3%\n")
     assert run_check.main(runs, both, True) == 0
+
+
+def test_crossing_runs_are_held_too(tmp_path, capsys):
+    runs = make_runs(tmp_path / "runs")
+    (runs / "crossings" / "spec" / "band" / "tt_0" / "post.log").write_text("settle_pct = 1.2\nstress_v = 1.51\n")
+    assert run_check.main(runs, pending(tmp_path, ""), True) == 1
+    out = capsys.readouterr().out
+    assert "crossings/band/tt_0" in out
+    assert "stress_v over 4 runs, worst 1.51" in out
 
 
 def test_core_runs_are_needed_only_with_a_core(tmp_path):

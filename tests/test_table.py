@@ -29,8 +29,16 @@ stretch = true
 """
 
 
+CROSSINGS = """
+[[spec]]
+name   = "crossing_division"
+figure = "band.serializer_divides"
+min    = 1
+"""
+
+
 def make_build(root, values, statuses):
-    for config in ("channel", "core"):
+    for config in ("channel", "crossings", "core"):
         spec = root / "build" / config / "spec"
         spec.mkdir(parents=True)
         lines = ["row,where,value,unit,netlist"]
@@ -40,7 +48,10 @@ def make_build(root, values, statuses):
         items = [{"name": name, "status": status, "text": ""} for name, status in statuses.get(config, {}).items()]
         (root / "build" / config / "report.json").write_text(json.dumps({"checks": {"spec": {"items": items}}}))
         (root / "signoff").mkdir(exist_ok=True)
-        (root / "signoff" / f"{config}.limits.toml").write_text(LIMITS if config == "channel" else "")
+        if config == "crossings":
+            (root / "signoff" / "crossings.toml").write_text(CROSSINGS)
+        else:
+            (root / "signoff" / f"{config}.limits.toml").write_text(LIMITS if config == "channel" else "")
     (root / "doc").mkdir()
     for document in ("datasheet.rst", "design_note.rst"):
         marks = table.ROWS_RUN_MARKS
@@ -77,6 +88,25 @@ def test_flags_count_runs_and_status_follows_report(tmp_path):
     assert "ss_hot, tt" in text
     assert "stretch, missed" in text
     assert "1 of 2 runs" in (root / "doc" / "datasheet.rst").read_text()
+
+
+def test_rows_of_a_configuration_without_a_limits_file(tmp_path):
+    values = {"crossings": [("crossing_division", "ss_hot_bcs code=0 edge=0", 0, ""),
+                            ("crossing_division", "ss_cold_bcs code=3 edge=1", 1, "")]}
+    root = make_build(tmp_path, values, {"crossings": {"crossing_division": "fail"}})
+    assert table.main(root / "build", root) == 0
+    text = (root / "doc" / "design_note.rst").read_text()
+    row = text.split("* - crossing_division", 1)[1].split("* -", 1)[0]
+    assert "signoff/crossings.toml" in row
+    assert "ss_cold_bcs, ss_hot_bcs" in row
+    assert "1 of 2 runs" in (root / "doc" / "datasheet.rst").read_text()
+
+
+def test_configuration_without_any_file_fails(tmp_path, capsys):
+    root = make_build(tmp_path, {"channel": AMPLITUDES}, {})
+    (root / "signoff" / "crossings.toml").unlink()
+    assert table.main(root / "build", root) == 1
+    assert "crossings.toml is missing" in capsys.readouterr().err
 
 
 def test_garbled_value_fails(tmp_path, capsys):
