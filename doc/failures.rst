@@ -380,10 +380,12 @@ in the cells.
    4. A faster pulse gate, with 9.29 um divider loads and XRF of
       35.4 um: NAND2 devices of 3 um (NEXT) and 5 um (AB) a finger,
       output PMOS of 5.5 um a finger and AFTER-inverter PMOS of 4 um. At
-      ss_cold, ss_hot and ss_cold_bcs the pulses are 26.9% to 29.3% of
-      the cycle and every serializer gate switches, but the typical duty
-      is 29.30% against the 27% limit, and ss_hot_bcs, code 0, edge 0
-      still does not divide with the phase high 61% of the cycle. Every
+      code 0, edge 0 of ss_cold, ss_hot and ss_cold_bcs and at
+      ss_cold_bcs, code 1, edge 0, the band edges run, the pulses are
+      26.9% to 29.3% of the cycle and every serializer gate switches, but
+      the typical duty is 29.30% against the 27% limit, and ss_hot_bcs,
+      code 0, edge 0 still does not divide with the phase high 61% of the
+      cycle. Every
       sizing lever tried (NAND2 devices, AB pull-up, output devices,
       AFTER inverter, a 4 um by 1.2 um rppd in the output PMOS source)
       moves the slow-corner duty 1.4 to 2.7 times as far as the typical

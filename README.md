@@ -52,7 +52,7 @@ The table below is the last `signoff run signoff/core.toml`, on the extracted gm
 
 <!-- end of results -->
 
-The tables come from `signoff run` of the three configurations on the final cells, copied by make table, and a clean-clone run of .ci/run on the same cells gave the same figures in CI_TIME on 8 cores. The drawn core passes DRC, LVS and extraction, both of its rows are met at every corner and its three planted faults are caught. On the channel, the typical rows (phase order, duty cycle, power), division, the divider input, the third harmonic, ringing, stability and the model's agreement are met at every corner on the extracted core, every run of the four corners settles within 0.42% and every device stays below 1.5 V (make runs, 1.495 V worst). The quadrature error under mismatch at ss_cold is missed (6.7 to 43.6 degrees over the 29 of 40 seeds that divide), and 11 of the 40 seeds leave one output a runt. A redesign of the slices on railed stages of three separate instances at a fanout of 1.2 or less was tried in four forms and not kept. At ss_cold the first stage of that chain rails only from 0.3 V either side of its trip point at 4 V/ns, while a converter within the latch load that keeps the divider's free-running frequency out of the band delivers 0.20 to 0.28 V, and the converter that rails it would take the channel to about 23.5 mW. Both rows are therefore held as out of reach, with the record of each attempt in doc/attempts/ and the bound in doc/failures.rst 8.16. The built slices are those of the fourth attempt with equal phase nets, which removed 3.4 degrees of systematic error (8.17), and the divider's pairs are split into separate instances, which brings its latch crossings inside their 0.7 degree share (4.18).
+The tables come from `signoff run` of the three configurations on the final cells, copied by make table, and a clean-clone run of .ci/run on the same cells gave the same figures in 25 min 39 s on 8 cores. The drawn core passes DRC, LVS and extraction, both of its rows are met at every corner and its three planted faults are caught. On the channel, the typical rows (phase order, duty cycle, power), division, the divider input, the third harmonic, ringing, stability and the model's agreement are met at every corner on the extracted core, every run of the four corners settles within 0.42% and every device stays below 1.5 V (make runs, 1.495 V worst). The quadrature error under mismatch at ss_cold is missed (6.7 to 43.6 degrees over the 29 of 40 seeds that divide), and 11 of the 40 seeds leave one output a runt. A redesign of the slices on railed stages of three separate instances at a fanout of 1.2 or less was tried in four forms and not kept. At ss_cold the first stage of that chain rails only from 0.3 V either side of its trip point at 4 V/ns, while a converter within the latch load that keeps the divider's free-running frequency out of the band delivers 0.20 to 0.28 V, and the converter that rails it would take the channel to about 23.5 mW. Both rows are therefore held as out of reach, with the record of each attempt in doc/attempts/ and the bound in doc/failures.rst 8.16. The built slices are those of the fourth attempt with equal phase nets, which removed 3.4 degrees of systematic error (8.17), and the divider's pairs are split into separate instances, which brings its latch crossings inside their 0.7 degree share (4.18).
 
 signoff/crossings.toml, which shares its cells with signoff/channel.toml through signoff/channel.cells.toml, runs the band bench at ss, 1.08 V with bcs passives, at -20 C and 105 C, and holds that the gate behind each serializer NAND switches on every pulse. The channel does not divide there at 105 C at any band edge, because bcs rppd cut the latch swing, and at -20 C the outputs divide but the serializer gates miss pulses at codes 0 and 1 and code 2 edge 0. At the four corners those gates miss pulses at ss_cold code 0 edge 0 and code 1 edge 0 and at ss_hot code 0 edge 0. Four attempts at a mend were not kept (doc/failures.rst 4.19). signoff/pending lists every open row with its figure and reason.
 
