@@ -333,7 +333,10 @@ in the cells.
 4.19 Divider and slices at ss, 1.08 V with bcs passives
    The channel's band bench at ss, 1.08 V with bcs rppd, cap_cmim and HBT
    (``signoff run signoff/crossings.toml``, every code and band edge)
-   divides at no band edge at 105 C (ss_hot_bcs). The latch tail is
+   divides at no band edge at 105 C (ss_hot_bcs). The same bench, with
+   the latch and slice nodes also written, was run at code 0, edge 0 at
+   ss_hot_bcs and ss_hot and at code 1, edge 0 at ss_cold_bcs and
+   ss_cold for the levels below. The latch tail is
    mirrored from the fixed reference, so its swing follows the rppd loads,
    and at code 0, edge 0 bcs rppd take the master latch from 0.70 Vpp
    (ss_hot) to 0.52 Vpp. The phases then stay between 0.62 V and 1.12 V
@@ -346,8 +349,9 @@ in the cells.
    The pulse gate starts a pulse as NEXT rises only if AB has risen, and
    ends it as AB falls only if NEXT is still high, so the phase must be
    high between 90 degrees plus the AFTER inverter's fall and 270 degrees
-   less its rise. At the slow corners those delays are 55 to 75 degrees,
-   which leaves about 43% to 58% of the cycle.
+   less its rise. At the slow corners those delays are 50 to 75 degrees
+   in these runs and those of the attempts below, which leaves about 43%
+   to 58% of the cycle.
 
    Four changes were tried with the band bench at the crossings and the
    four corners (the candidate cell in place of the built one, extracted
@@ -369,8 +373,9 @@ in the cells.
       ss_hot_bcs, code 0, edge 0 the latch swings 0.58, 0.63 and 0.67 Vpp,
       the phases miss one to three edges of 20 and the outputs do not
       divide. At ss_cold_bcs, code 1, edge 0 the pulses are 12.0%, 13.6%
-      and 16.6% of the cycle. Four more units in each latch cost
-      0.24 mW at tt, where 0.44 mW remains under the 20 mW limit.
+      and 16.6% of the cycle. Four more units in each latch draw
+      0.2 mA more, 0.24 mW at tt by that current alone, where 0.44 mW
+      remains under the 20 mW limit.
    3. XRF of 35.4 um (its wcs resistance at bcs) instead of 29 um. The
       serializer misses at ss_cold_bcs fall from five band edges to two
       (code 0 edge 0 and code 1 edge 0), but ss_hot_bcs still divides at
